@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""The whole front end from power-up: production trim, then a PRBS7 eye at the corner with the kept code."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from prodtest import measure, spice, trim  # noqa: E402
+
+RAMP = 1e-6
+AVERAGE_UA = 10
+HIGH_UA = 20
+SETTLE = 6e-6
+BIT_TIME = 800e-12
+EDGE = 80e-12
+BITS = 254
+SKIPPED_BITS = 16
+MAX_STEP = 20e-12
+
+
+def drive_points(bits):
+    """PWL of the photocurrent in microamperes: 10 uA while the bias settles, then the pattern."""
+    points = [(0, AVERAGE_UA), (SETTLE - EDGE, AVERAGE_UA)]
+    level = AVERAGE_UA
+    for index, bit in enumerate(bits):
+        start = SETTLE + index * BIT_TIME - EDGE / 2
+        target = HIGH_UA * bit
+        if target != level:
+            points += [(start, level), (start + EDGE, target)]
+            level = target
+    points.append((SETTLE + len(bits) * BIT_TIME, level))
+    return points
+
+
+def power_up_deck(header, netlist, folder, code, bits):
+    b2, b1, b0 = trim.bits(code)
+    points = drive_points(bits)
+    pwl = ["+ " + " ".join(f"{time:.6g} {value:g}" for time, value in points[i:i + 6]) for i in range(0, len(points), 6)]
+    stop = SETTLE + len(bits) * BIT_TIME
+    lines = [
+        "* power-up and PRBS7",
+        f'.include "{header}"',
+        ".param supply={vdd}",
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/circuits/habfcg.spice"',
+        f'.include "{ROOT}/benches/photodiode.spice"',
+        f".param b2={b2} b1={b1} b0={b0}",
+        f"vsupply vdd 0 pwl(0 0 {RAMP:g} {{supply}})",
+        "xpd vdd 0 in drive photodiode",
+        "vdrive drive 0 pwl(",
+        *pwl,
+        "+ )",
+        *spice.trim_pins(),
+        "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
+        "xload out 0 la_input",
+        ".options reltol=1e-4",
+        ".control",
+        "save v(out)",
+        f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+        f"meas tran settled_out_v avg v(out) from={SETTLE - 200e-9:.6g} to={SETTLE - EDGE:.6g}",
+        f"wrdata {folder}/prbs.txt v(out)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    code, ok, _ = trim.production_trim(header, netlist, ROOT, folder)
+    print(f"trim_code = {code}")
+    print(f"trim_ok = {int(ok)}")
+
+    bits = measure.prbs7(BITS)
+    deck = folder / "power_up.sp"
+    deck.write_text(power_up_deck(header, netlist, folder, code, bits))
+    log = spice.run(deck, minutes=25)
+    level = [line for line in log.splitlines() if line.strip().startswith("settled_out_v")]
+    if not level:
+        raise measure.MeasurementError("power-up: the settled output level was not measured")
+    print(f"out_v = {float(level[-1].split('=')[1].split()[0]):.4g}")
+
+    time, value = spice.read_wrdata(folder / "prbs.txt")
+    keep = time >= SETTLE - BIT_TIME
+    eye = measure.eye_opening(time[keep] - SETTLE, value[keep], bits, BIT_TIME, SKIPPED_BITS)
+    print(f"eye_pct = {eye:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, spice.SimulationError, KeyError, ValueError) as error:
+        print(f"function bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

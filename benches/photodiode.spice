@@ -1,0 +1,24 @@
+* Bench photodiode, bond wire and pad, and the limiting amplifier's input
+
+* drive carries the photocurrent in microamperes, as volts against vss.
+* The photodiode returns to vdd, so its current flows into in.
+.subckt photodiode vdd vss in drive
+gph vdd anode drive vss 1u
+cpd anode vdd 200f
+rshunt anode vdd 100k
+rcontact anode wire 20
+* 1 nH with Q = 30 at 1.2 GHz
+lbond wire bondloss 1n
+rbond bondloss in 0.251
+cpad in vss 60f
+.ends
+
+* The default photocurrent, 10 uA DC
+.subckt photodiode_dc vdd vss in
+vdrive drive vss dc 10
+xpd vdd vss in drive photodiode
+.ends
+
+.subckt la_input in vss
+cla in vss 150f
+.ends

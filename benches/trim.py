@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Production trim at test conditions, then bandwidth, peaking and noise at the corner with the kept code."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from prodtest import measure, spice, trim  # noqa: E402
+
+REFERENCE_HZ = 10e6
+NOISE_FROM_HZ = 1e6
+NOISE_TO_HZ = 1.2e9
+UNTRIMMED = 4
+NOISY_CODE = 7
+
+
+def after_trim_deck(header, netlist, folder, code):
+    """.ac at the kept and the untrimmed code, .noise at the kept code and code 7, at the corner's own vdd and temperature."""
+    lines = [
+        "* after-trim response and noise",
+        f'.include "{header}"',
+        ".param supply={vdd}",
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/circuits/habfcg.spice"',
+        f'.include "{ROOT}/benches/photodiode.spice"',
+        ".param b2=0 b1=0 b0=0",
+        "vsupply vdd 0 {supply}",
+        "xpd vdd 0 in drive photodiode",
+        "vdrive drive 0 dc 10 ac 1",
+        *spice.trim_pins(),
+        "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
+        "xload out 0 la_input",
+        ".control",
+    ]
+    for label, chosen in (("kept", code), ("untrimmed", UNTRIMMED), ("noisy", NOISY_CODE)):
+        b2, b1, b0 = trim.bits(chosen)
+        lines += [f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset"]
+        if label != "noisy":
+            lines += ["ac dec 100 1meg 30g", f"wrdata {folder}/ac_{label}.txt vm(out)"]
+        if label != "untrimmed":
+            # drive is in microamperes per volt, so inoise_total reads in microamperes
+            lines += [f"noise v(out) vdrive dec 100 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}", "setplot noise2",
+                      f"echo noise_{label}_ua = $&inoise_total", "setplot ac1" if label == "kept" else ""]
+    lines += [".endc", ".end"]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    code, ok, overshoots = trim.production_trim(header, netlist, ROOT, folder)
+    for each, value in overshoots.items():
+        print(f"overshoot_code{each}_pct = {100 * value:.4g}")
+    print(f"trim_code = {code}")
+    print(f"trim_ok = {int(ok)}")
+
+    deck = folder / "after_trim.sp"
+    deck.write_text(after_trim_deck(header, netlist, folder, code))
+    log = spice.run(deck)
+
+    frequency, magnitude = spice.read_wrdata(folder / "ac_kept.txt")
+    bandwidth, peaking = measure.response(frequency, magnitude, REFERENCE_HZ)
+    untrimmed = measure.response(*spice.read_wrdata(folder / "ac_untrimmed.txt"), REFERENCE_HZ)[1]
+    noise = {}
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in ("noise_kept_ua", "noise_noisy_ua"):
+            noise[name.strip()] = float(value)
+    if len(noise) != 2:
+        raise measure.MeasurementError(f"after-trim noise: found only {sorted(noise)}")
+
+    print(f"bw_ghz = {bandwidth / 1e9:.5g}")
+    print(f"peaking_db = {peaking:.4g}")
+    print(f"peaking_untrimmed_db = {untrimmed:.4g}")
+    print(f"noise_ua = {noise['noise_kept_ua']:.5g}")
+    print(f"noise_code7_ua = {noise['noise_noisy_ua']:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, spice.SimulationError, KeyError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

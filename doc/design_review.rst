@@ -1,0 +1,147 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was designed. Each reviewer read only the
+requirements and the plan and worked concrete cases through them by hand: headroom, range,
+stability and start-up at the worst corner, the budgets, and the CPU time of the longest
+runs. One further reader sized a rough circuit of its own to the first plan's currents and
+ran it in ngspice at tt. The table keeps every fault that could be shown, the fix taken into
+the plan, and the row, unit case or run that covers it now. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With the buffer DC-coupled to o, out sits two lvt gate-source drops below vdd:
+       about 0.2 to 0.4 V at tt and 0 to 0.2 V at ss_cold, under the 0.3 V floor.
+     - high
+     - o is AC-coupled to the follower gate through Cb (1 pF MIM); the gate is biased from a
+       replica follower, so out is set from ground.
+     - rows output_level, output_level_low_mismatch, output_level_high_mismatch
+   * - 2
+     - With a DC-coupled loop, in = vdd - Vgs6 - Vgs1 falls to 0.0 to 0.14 V at ss_cold (the
+       sink leaves saturation) and x - in turns negative at ff_hot (M2 in triode).
+     - high
+     - y is AC-coupled to M1's gate through Cy; the gate is biased from a ground-referred
+       replica so that in is about 0.3 V, and the sink copies the R2 branch,
+       I4 = I1 + (vdd - Vgs3)/R2, so that I1, I2, I3 and x hold.
+     - dc bench prints in_v and x_minus_in_v; corner look recorded in the notes
+   * - 3
+     - On the 100 us ramp a reference that tracks vdd is within 1 % only 9.2 to 9.5 us after
+       the supply passes 90 %; a figure that settles before 90 % would print negative.
+     - high
+     - settle_us is taken on the beta multiplier's own reference current, which moves
+       little with vdd, and floored at 0.
+     - row startup at both ramps
+   * - 4
+     - The trim rule had no failure path. Code 0 can already overshoot 10 to 15 % from the x
+       and y poles, and tester noise adds 3 to 10 points of overshoot.
+     - high
+     - Codes are scanned upward, the last code within target is kept, the scan stops at the
+       first code above it, and code 0 with trim_ok = 0 is returned when none passes. The
+       target comes from transistor .ac peaking. Noisy steps are averaged 64 times.
+     - unit cases of the trim rule (code 0 above target, a non-monotonic overshoot, every
+       code within target, unequal overshoots in both orders); rows bandwidth and peaking
+   * - 5
+     - The gate resistor's noise rises as the trim zero falls, to 0.36 to 0.82 uA rms with a
+       5 to 7 fF Cgs5, against 0.40 uA budgeted.
+     - medium
+     - The term is budgeted at the highest code the rule can keep, Cgs5 is at least 20 fF
+       (longer M5).
+     - row noise; the trim bench also prints noise_code7_ua
+   * - 6
+     - The gain budget multiplied out to 53.6 dBOhm, and the mobility rise at -40 C costs
+       about 1.5 dB more, leaving ff_cold near 52.0 dBOhm.
+     - medium
+     - 1/gm5 of at least 1 kOhm with M5 in its own p-well, and 56 dBOhm at tt.
+     - row transimpedance at every code
+   * - 7
+     - Breaking the loop at M1's gate drops Cgs1 from y and doubles the y pole, so the phase
+       margin reads about 18 degrees high.
+     - medium
+     - The loop is probed between y and yc with the loop closed, by double injection.
+     - row loop_stability at every code
+   * - 8
+     - A model with a static input impedance misses the transistors' bandwidth by -8 % to
+       +80 % across codes and shows no overshoot.
+     - medium
+     - Yin(s) carries the fitted x and y poles, and the comparison covers all eight codes.
+     - row model_bandwidth (model not built yet, listed as pending)
+   * - 9
+     - A bandwidth taken from one noisy model step scatters by 6 to 9 %, so the 10 % row can
+       fail by chance.
+     - medium
+     - The model's bandwidth comes from its noiseless frequency response.
+     - row model_bandwidth (pending); the bandwidth unit cases with a known filter
+   * - 10
+     - CPU time was undercounted at 70 to 110 minutes against a 30 minute aim.
+     - medium
+     - 5 ns step windows from the operating point, one power-up transient at a 20 ps
+       maximum step, faults aimed at short benches, and one timed tt run of every bench.
+     - bench times in the README
+   * - 11
+     - A code picked at every corner hides temperature drift: 0.27 dB of peaking at 27 C
+       becomes 0.99 dB at -40 C.
+     - high
+     - Production trim runs at test conditions (the corner's process and passives, 1.8 V,
+       27 C), and every after-trim figure is taken at the corner's own supply and
+       temperature with that code.
+     - trim and function benches; rows bandwidth, peaking, noise, function
+   * - 12
+     - Trim switches swamp a 3 fF M5 gate: large switches hold every code under target,
+       small ones leave code 0 above it, and medium ones make the 3-to-4 step go backwards.
+     - high
+     - Cgs5 of at least 20 fF, and the switches are placed where their capacitance is small
+       against it.
+     - trim bench prints the overshoot at every code; unit case with a non-monotonic overshoot
+   * - 13
+     - Bias-line noise reaches the input through the sink and through vcg; an unfiltered
+       1:10 mirror alone took the total to 1.00 uA.
+     - medium
+     - Every bias line is RC-filtered (corner at or below 200 kHz, time constant at most
+       1 us), with mirror ratios no worse than 1:10.
+     - row noise; noise_code7_ua
+   * - 14
+     - Replicas in a separate bias block miss the core by the drain-voltage shift of an
+       lvt threshold (30 to 60 mV), which moves I3 by about 3.4 mA/V.
+     - medium
+     - The replicas live beside their devices in tia_core and buffer, at the same drain
+       voltage, and bias supplies only reference currents.
+     - dc bench levels at five corners and with mismatch
+   * - 15
+     - The model's eye depends on the noise band and the record length.
+     - medium
+     - Noise is injected over the model's whole bandwidth with the transistors' .noise
+       density, and the eye is taken over 1016 bits with a fixed seed.
+     - row model_eye (stretch, pending)
+   * - 16
+     - The transistor eye row could not fail: a first-order 0.4 GHz amplifier still scores
+       82 % against a 50 % bar.
+     - medium
+     - The function rows ask for 85 %.
+     - rows function_typical and function
+   * - 17
+     - The overshoot moves by about one code step with the maximum time step, the edge and
+       the bias impedance.
+     - medium
+     - The step fixes its edge (50 ps), maximum step (1 ps) and tolerances, and the target
+       is set with the bias as built.
+     - prodtest constants; trim bench
+   * - 18
+     - The reference paper's stage equations carry a sign slip, so the zero cancels a pole
+       exactly only at R = 1/gm5.
+     - low
+     - The model and datasheet use the corrected denominator
+       gm + s(Cgs + CL) + s^2 R Cgs CL; the target comes from simulation.
+     - row model_bandwidth (pending)
+   * - 19
+     - A fixed 10 uA source in the bench photodiode would add under a step or a PRBS.
+     - low
+     - The photocurrent is the bench photodiode's drive input, replaced by the step or PRBS.
+     - every bench

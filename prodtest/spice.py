@@ -1,0 +1,52 @@
+"""ngspice runs for the project's command benches."""
+
+import re
+import subprocess
+
+import numpy as np
+
+from .measure import MeasurementError
+
+FAILURES = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+                      r"could not find a valid modelname|unable to open|undefined parameter|can't find",
+                      re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, so no figure of this run may be printed."""
+
+
+def run(deck, minutes=20):
+    """Run a deck in batch mode in its own folder; the log lands beside it."""
+    log = deck.with_suffix(".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck.name}: ngspice ran past {minutes} minutes") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or (found := FAILURES.search(text)):
+        what = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{deck.name}: {what}; see {log}")
+    return text
+
+
+def read_wrdata(path, complex_values=False):
+    """x and y of a one-vector wrdata file; y is complex where the file holds real and imaginary parts."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    expected = 3 if complex_values else 2
+    if table.shape[1] != expected or table.shape[0] < 8:
+        raise MeasurementError(f"{path}: expected {expected} columns and 8 rows or more, found {table.shape}")
+    if complex_values:
+        return table[:, 0], table[:, 1] + 1j * table[:, 2]
+    return table[:, 0], table[:, 1]
+
+
+def trim_pins(supply="supply"):
+    """Each trim pin through 1 kOhm from the supply or 0, by the parameters b2, b1 and b0."""
+    return [line for pin in (2, 1, 0)
+            for line in (f"vtrim{pin} trimdrive{pin} 0 {{{supply}*b{pin}}}", f"rtrim{pin} trimdrive{pin} trim{pin} 1k")]

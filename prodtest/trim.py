@@ -1,0 +1,94 @@
+"""Production trim of the output inductor's gate resistor from the step overshoot."""
+
+import numpy as np
+
+from . import measure, spice
+
+# Overshoot target of the trim rule, as a fraction. Set from transistor .ac runs at tt:
+# the code kept with this target has at most 1.0 dB of peaking (see the datasheet,
+# section Production trim, for the runs behind it).
+TARGET = 0.10
+
+# Test conditions: a part keeps the code it got on the tester.
+TEST_VDD = 1.8
+TEST_TEMP = 27
+
+STEP_TIME = 0.5e-9
+STEP_EDGE = 50e-12
+STEP_STOP = 5e-9
+MAX_STEP = 1e-12
+SETTLE_WINDOW = 1e-9
+STEP_LOW_UA = 0
+STEP_HIGH_UA = 20
+
+CODES = range(8)
+
+
+def pick(overshoots, target=TARGET):
+    """(code, ok): scan codes upward, keep the last within target, stop at the first above.
+
+    overshoots maps code to overshoot, or is a function of the code, so that a tester
+    measures only the codes it needs. Code 0 above target gives (0, False).
+    """
+    lookup = overshoots if callable(overshoots) else overshoots.get
+    kept = None
+    for code in CODES:
+        value = lookup(code)
+        if value is None or not np.isfinite(value):
+            raise measure.MeasurementError(f"trim: no overshoot at code {code}")
+        if value > target:
+            break
+        kept = code
+    if kept is None:
+        return 0, False
+    return kept, True
+
+
+def bits(code):
+    if code not in CODES:
+        raise measure.MeasurementError(f"trim: code {code} is not 0 to 7")
+    return (code >> 2) & 1, (code >> 1) & 1, code & 1
+
+
+def step_deck(header, netlist, root, folder):
+    """Step transients at every code, at the test supply and temperature."""
+    lines = [
+        "* production trim steps",
+        f'.include "{header}"',
+        f".temp {TEST_TEMP}",
+        f".param supply={TEST_VDD}",
+        f'.include "{netlist}"',
+        f'.include "{root}/circuits/habfcg.spice"',
+        f'.include "{root}/benches/photodiode.spice"',
+        ".param b2=1 b1=0 b0=0",
+        "vsupply vdd 0 {supply}",
+        "xpd vdd 0 in drive photodiode",
+        f"vdrive drive 0 pwl(0 {STEP_LOW_UA} {STEP_TIME} {STEP_LOW_UA} {STEP_TIME + STEP_EDGE} {STEP_HIGH_UA})",
+        *spice.trim_pins(),
+        "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
+        "xload out 0 la_input",
+        ".options reltol=1e-4 abstol=1e-12 vntol=1e-7",
+        ".control",
+    ]
+    for code in CODES:
+        b2, b1, b0 = bits(code)
+        lines += [
+            f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset",
+            f"tran {MAX_STEP} {STEP_STOP} 0 {MAX_STEP}",
+            f"wrdata {folder}/step{code}.txt v(out)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def production_trim(header, netlist, root, folder, target=TARGET):
+    """Run the steps, measure each overshoot and apply the rule. Returns (code, ok, overshoots)."""
+    deck = folder / "trim_steps.sp"
+    deck.write_text(step_deck(header, netlist, root, folder))
+    spice.run(deck)
+    overshoots = {}
+    for code in CODES:
+        time, value = spice.read_wrdata(folder / f"step{code}.txt")
+        overshoots[code] = measure.overshoot(time, value, STEP_TIME, SETTLE_WINDOW)
+    code, ok = pick(overshoots, target)
+    return code, ok, overshoots

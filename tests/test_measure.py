@@ -1,0 +1,201 @@
+"""Known-answer tests of the project's measurements and the trim rule."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from prodtest import measure, spice, trim
+from prodtest.measure import MeasurementError
+
+
+def second_order_step(zeta, natural_hz, time, step_time):
+    omega = 2 * math.pi * natural_hz
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    t = np.clip(time - step_time, 0, None)
+    response = 1 - np.exp(-zeta * omega * t) * (np.cos(damped * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * t))
+    return np.where(time < step_time, 0.0, response)
+
+
+# step overshoot
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
+def test_overshoot_of_second_order_step(zeta):
+    time = np.linspace(0, 5e-9, 20001)
+    value = 0.4 + 0.01 * second_order_step(zeta, 2e9, time, 0.5e-9)
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert measure.overshoot(time, value, 0.5e-9, 1e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_overshoot_of_falling_step_has_the_same_size():
+    time = np.linspace(0, 5e-9, 20001)
+    rising = 0.4 + 0.01 * second_order_step(0.5, 2e9, time, 0.5e-9)
+    falling = 0.4 - 0.01 * second_order_step(0.5, 2e9, time, 0.5e-9)
+    assert measure.overshoot(time, falling, 0.5e-9, 1e-9) == pytest.approx(measure.overshoot(time, rising, 0.5e-9, 1e-9), rel=1e-6)
+    assert measure.overshoot(time, falling, 0.5e-9, 1e-9) == pytest.approx(0.163, abs=0.003)
+
+
+def test_overshoot_of_first_order_step_is_zero():
+    time = np.linspace(0, 5e-9, 5001)
+    value = np.where(time < 0.5e-9, 0, 1 - np.exp(-(time - 0.5e-9) / 0.1e-9))
+    assert measure.overshoot(time, value, 0.5e-9, 1e-9) == pytest.approx(0, abs=1e-9)
+
+
+# frequency response
+
+def test_single_pole_bandwidth():
+    frequency = np.logspace(6, 11, 501)
+    magnitude = 800 / np.sqrt(1 + (frequency / 1.5e9) ** 2)
+    bandwidth, peaking = measure.response(frequency, magnitude, 10e6)
+    assert bandwidth == pytest.approx(1.5e9, rel=0.01)
+    assert peaking == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5])
+def test_second_order_peaking_and_bandwidth(zeta):
+    natural = 2e9
+    frequency = np.logspace(6, 11, 2001)
+    ratio = frequency / natural
+    magnitude = 1 / np.sqrt((1 - ratio ** 2) ** 2 + (2 * zeta * ratio) ** 2)
+    bandwidth, peaking = measure.response(frequency, magnitude, 10e6)
+    expected_peak = 20 * math.log10(1 / (2 * zeta * math.sqrt(1 - zeta ** 2)))
+    expected_bandwidth = natural * math.sqrt(1 - 2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 - 4 * zeta ** 2 + 2))
+    assert peaking == pytest.approx(expected_peak, abs=0.02)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.01)
+
+
+def test_response_never_down_3_db_fails():
+    frequency = np.logspace(6, 9, 100)
+    with pytest.raises(MeasurementError):
+        measure.response(frequency, np.ones_like(frequency), 10e6)
+
+
+# eye opening
+
+def held_bits(levels, bit_time, delay, points=40):
+    time = np.arange(len(levels) * points) * bit_time / points
+    index = np.floor((time - delay) / bit_time).astype(int)
+    value = np.where(index >= 0, np.asarray(levels)[np.clip(index, 0, None)], levels[0])
+    return time, value
+
+
+@pytest.mark.parametrize("delay_bits", [0.0, 1.3, 2.7])
+def test_eye_of_known_pattern(delay_bits):
+    bits = measure.prbs7(127)
+    # a one after a zero reaches only 0.9, a zero after a one stays at 0.05
+    levels = [(0.9 if index and not bits[index - 1] else 1.0) if bit else (0.05 if index and bits[index - 1] else 0.0)
+              for index, bit in enumerate(bits)]
+    time, value = held_bits(levels, 800e-12, delay_bits * 800e-12)
+    ones = np.array([level for level, bit in zip(levels, bits) if bit][8:])
+    zeros = np.array([level for level, bit in zip(levels, bits) if not bit][8:])
+    expected = 100 * (0.9 - 0.05) / (ones.mean() - zeros.mean())
+    eye = measure.eye_opening(time, value, bits, 800e-12, 8)
+    assert eye == pytest.approx(expected, rel=0.03)
+    assert 88 < eye < 96
+
+
+def test_eye_of_inverted_output_is_not_open():
+    bits = measure.prbs7(127)
+    time, value = held_bits([1.0 - bit for bit in bits], 800e-12, 0)
+    try:
+        eye = measure.eye_opening(time, value, bits, 800e-12, 8)
+    except MeasurementError:
+        return
+    assert eye < 0
+
+
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(254)
+    assert list(bits[:127]) == list(bits[127:])
+    assert bits[:127].sum() == 64
+
+
+# trim rule
+
+def test_rule_keeps_last_code_within_target():
+    assert trim.pick({0: 0.02, 1: 0.04, 2: 0.07, 3: 0.09, 4: 0.12, 5: 0.15, 6: 0.18, 7: 0.2}, 0.10) == (3, True)
+
+
+def test_rule_in_falling_order_keeps_code_0_unmet():
+    assert trim.pick({0: 0.2, 1: 0.18, 2: 0.15, 3: 0.12, 4: 0.09, 5: 0.07, 6: 0.04, 7: 0.02}, 0.10) == (0, False)
+
+
+def test_rule_with_code_0_above_target():
+    assert trim.pick({code: 0.11 + 0.01 * code for code in range(8)}, 0.10) == (0, False)
+
+
+def test_rule_stops_at_first_code_above_target():
+    overshoots = {0: 0.02, 1: 0.11, 2: 0.05, 3: 0.06, 4: 0.07, 5: 0.08, 6: 0.09, 7: 0.095}
+    assert trim.pick(overshoots, 0.10) == (0, True)
+
+
+def test_rule_with_every_code_within_target():
+    assert trim.pick({code: 0.01 * code for code in range(8)}, 0.10) == (7, True)
+
+
+def test_rule_measures_no_code_past_the_first_above():
+    asked = []
+
+    def tester(code):
+        asked.append(code)
+        return 0.03 * code
+
+    assert trim.pick(tester, 0.10) == (3, True)
+    assert asked == [0, 1, 2, 3, 4]
+
+
+def test_trim_pin_bits():
+    assert [trim.bits(code) for code in (0, 1, 4, 6, 7)] == [(0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 1, 0), (1, 1, 1)]
+
+
+# missing or garbled input
+
+def test_rule_with_a_missing_code_fails():
+    with pytest.raises(MeasurementError):
+        trim.pick({0: 0.02, 1: 0.04}, 0.10)
+
+
+def test_rule_with_nan_fails():
+    with pytest.raises(MeasurementError):
+        trim.pick({code: math.nan for code in range(8)}, 0.10)
+
+
+def test_garbled_waveforms_fail():
+    time = np.linspace(0, 5e-9, 100)
+    value = np.ones_like(time)
+    value[40] = math.nan
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time, value, 0.5e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time, value[:50], 0.5e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time[::-1], np.ones_like(time), 0.5e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time, np.ones_like(time), 0.5e-9, 1e-9)
+
+
+def test_missing_and_garbled_wrdata_files_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        spice.read_wrdata(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1e-12 x\n")
+    with pytest.raises(MeasurementError):
+        spice.read_wrdata(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1\n1e-12 2\n")
+    with pytest.raises(MeasurementError):
+        spice.read_wrdata(short)
+    complex_file = tmp_path / "ac.txt"
+    complex_file.write_text("".join(f"{1e6 * (k + 1)} {k} {-k}\n" for k in range(10)))
+    with pytest.raises(MeasurementError):
+        spice.read_wrdata(complex_file)
+    frequency, value = spice.read_wrdata(complex_file, complex_values=True)
+    assert value[3] == 3 - 3j
+
+
+def test_failed_simulation_raises(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nr1 a 0 1k\nxq a b nosuchcell\n.op\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck)

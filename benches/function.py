@@ -13,7 +13,7 @@ from prodtest import measure, spice, trim  # noqa: E402
 RAMP = 1e-6
 AVERAGE_UA = 10
 HIGH_UA = 20
-SETTLE = 6e-6
+SETTLE = 14e-6
 BIT_TIME = 800e-12
 EDGE = 80e-12
 BITS = 254
@@ -35,11 +35,20 @@ def drive_points(bits):
     return points
 
 
+def pace_points(start, stop):
+    """A triangle with a corner every MAX_STEP, so the simulator steps no wider than that in the record."""
+    count = int(round((stop - start) / MAX_STEP))
+    return [(start + index * MAX_STEP, 1e-3 * (index % 2)) for index in range(count + 1)]
+
+
+def pwl_lines(points):
+    return ["+ " + " ".join(f"{time:.9g} {value:g}" for time, value in points[i:i + 6]) for i in range(0, len(points), 6)]
+
+
 def power_up_deck(header, netlist, folder, code, bits):
     b2, b1, b0 = trim.bits(code)
-    points = drive_points(bits)
-    pwl = ["+ " + " ".join(f"{time:.6g} {value:g}" for time, value in points[i:i + 6]) for i in range(0, len(points), 6)]
     stop = SETTLE + len(bits) * BIT_TIME
+    record = SETTLE - 2 * BIT_TIME
     lines = [
         "* power-up and PRBS7",
         f'.include "{header}"',
@@ -51,16 +60,22 @@ def power_up_deck(header, netlist, folder, code, bits):
         f"vsupply vdd 0 pwl(0 0 {RAMP:g} {{supply}})",
         "xpd vdd 0 in drive photodiode",
         "vdrive drive 0 pwl(",
-        *pwl,
+        *pwl_lines(drive_points(bits)),
         "+ )",
+        "* The power-up is left to the simulator's error control. This idle source has",
+        "* a corner every 20 ps in the record, so the eye is simulated at a 20 ps step.",
+        "vpace pace 0 pwl(",
+        *pwl_lines(pace_points(record, stop)),
+        "+ )",
+        "rpace pace 0 1k",
         *spice.trim_pins(),
         "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
         "xload out 0 la_input",
         ".options reltol=1e-4",
         ".control",
         "save v(out)",
-        f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
-        f"meas tran settled_out_v avg v(out) from={SETTLE - 200e-9:.6g} to={SETTLE - EDGE:.6g}",
+        f"tran {MAX_STEP:g} {stop:.9g} 0 10n",
+        f"meas tran settled_out_v avg v(out) from={SETTLE - 200e-9:.9g} to={SETTLE - EDGE:.9g}",
         f"wrdata {folder}/prbs.txt v(out)",
         ".endc",
         ".end",

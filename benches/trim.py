@@ -18,7 +18,7 @@ NOISY_CODE = 7
 
 
 def after_trim_deck(header, netlist, folder, code):
-    """.ac at the kept and the untrimmed code, .noise at the kept code and code 7, at the corner's own vdd and temperature."""
+    """.ac at every code and .noise at the kept code and code 7, at the corner's own vdd and temperature."""
     lines = [
         "* after-trim response and noise",
         f'.include "{header}"',
@@ -35,17 +35,20 @@ def after_trim_deck(header, netlist, folder, code):
         "xload out 0 la_input",
         ".control",
     ]
-    for label, chosen in (("kept", code), ("untrimmed", UNTRIMMED), ("noisy", NOISY_CODE)):
+
+    def select(chosen):
         b2, b1, b0 = trim.bits(chosen)
-        lines += [f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset"]
-        if label != "noisy":
-            lines += ["ac dec 100 1meg 30g", f"wrdata {folder}/ac_{label}.txt vm(out)"]
-        if label != "untrimmed":
-            # drive is in microamperes per volt, so inoise_total reads in microamperes
-            lines += [f"noise v(out) vdrive dec 100 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}", "setplot noise2",
-                      f"echo noise_{label}_ua = $&inoise_total", "setplot ac1" if label == "kept" else ""]
+        return [f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset"]
+
+    for each in trim.CODES:
+        lines += [*select(each), "ac dec 100 1meg 30g", f"wrdata {folder}/ac_code{each}.txt vm(out)"]
+    for label, chosen in (("kept", code), ("noisy", NOISY_CODE)):
+        # drive is in microamperes per volt, so inoise_total reads in microamperes;
+        # the integrated noise is the current plot right after .noise
+        lines += [*select(chosen), f"noise v(out) vdrive dec 100 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}",
+                  f"echo noise_{label}_ua = $&inoise_total"]
     lines += [".endc", ".end"]
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -63,9 +66,9 @@ def main():
     deck.write_text(after_trim_deck(header, netlist, folder, code))
     log = spice.run(deck)
 
-    frequency, magnitude = spice.read_wrdata(folder / "ac_kept.txt")
-    bandwidth, peaking = measure.response(frequency, magnitude, REFERENCE_HZ)
-    untrimmed = measure.response(*spice.read_wrdata(folder / "ac_untrimmed.txt"), REFERENCE_HZ)[1]
+    responses = {each: measure.response(*spice.read_wrdata(folder / f"ac_code{each}.txt"), REFERENCE_HZ) for each in trim.CODES}
+    bandwidth, peaking = responses[code]
+    untrimmed = responses[UNTRIMMED][1]
     noise = {}
     for line in log.splitlines():
         name, _, value = line.partition(" = ")
@@ -74,6 +77,8 @@ def main():
     if len(noise) != 2:
         raise measure.MeasurementError(f"after-trim noise: found only {sorted(noise)}")
 
+    for each, (_, each_peaking) in responses.items():
+        print(f"peaking_code{each}_db = {each_peaking:.4g}")
     print(f"bw_ghz = {bandwidth / 1e9:.5g}")
     print(f"peaking_db = {peaking:.4g}")
     print(f"peaking_untrimmed_db = {untrimmed:.4g}")

@@ -7,7 +7,7 @@ from . import measure, spice
 # Overshoot target of the trim rule, as a fraction. Set from transistor .ac runs at tt:
 # the code kept with this target has at most 1.0 dB of peaking (see the datasheet,
 # section Production trim, for the runs behind it).
-TARGET = 0.10
+TARGET = 0.12
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8

@@ -1,0 +1,109 @@
+* habfcg TIA core: feedforward common-gate input stage, active-inductor loads, trimmed output stage
+
+.include trim_array.spice
+
+.subckt tia_core vdd vss in o y yc trim2 trim1 trim0 icore
+
+* Matched devices are repeated single fingers. The kit's corner shift of Vt
+* depends on instance width, so an nf= device would drift from its one-finger
+* replica at ss and ff.
+
+* input sink
+xm4_0 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same finger as M3 and M4D, so x sits at Vgs3
+xm4_1 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_2 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_3 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_4 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_5 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_6 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_7 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_8 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_9 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* common gate and its load
+xm2_0 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.41 mA, gm2*R2 about 11
+xm2_1 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2_2 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2_3 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2_4 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2_5 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2_6 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2_7 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2_8 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2_9 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2 vdd x vss sky130_fd_pr__res_high_po_2p85 l=17 $ 2.1k, wide for 0.5 mA
+
+* common source with active inductor
+xm3_0 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.44 mA at x = Vgs3
+xm3_1 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3_2 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3_3 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3_4 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm3_5 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm6 vdd g6 y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gm6, so gm3/gm6 is about 1.5
+xr3 vdd g6 vss sky130_fd_pr__res_high_po_1p41 l=3.1 $ 1k, mild peaking at y
+
+* coupling to M1 gate
+xcy yc yg sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, top plate on yc
+xry yg vg1 vss sky130_fd_pr__res_high_po_0p35 l=430 $ 400k, corner 0.4 MHz
+
+* feedforward device and trimmed active inductor
+xm1_0 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.13 mA, ten fingers to match M1R
+xm1_1 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1_2 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1_3 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1_4 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1_5 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1_6 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1_7 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1_8 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1_9 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm5 vdd g5 o o sky130_fd_pr__nfet_01v8_lvt w=7 l=0.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ own p-well, Cgs5 21 fF, 1/gm5 1.2k
+xtrim vdd g5 trim2 trim1 trim0 vdd vss trim_array
+
+* estimated wire loads
+cw_in in vss 5f $ estimated wire load
+cw_x x vss 3f $ estimated wire load
+cw_y y vss 3f $ estimated wire load
+cw_o o vss 5f $ estimated wire load, with the p-well junction of xm5
+
+* reference current
+xmi icore icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 25 uA at about 0.74 V
+xmn1 pb icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ four 2 um units
+xmp1 vg1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 32 uA into M1D
+xmp2 d4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/10 of the photodiode DC current
+
+* input stage replica at 1:10, its diode M4D sets the sink
+* xr tracks x only while every device here is one finger of its core device at
+* the same terminal voltages, so keep them drawn beside M2, M1 and M4.
+xr2a_0 vdd r2a_1 vss sky130_fd_pr__res_high_po_2p85 l=17 $ ten R2 units
+xr2a_1 r2a_1 r2a_2 vss sky130_fd_pr__res_high_po_2p85 l=17
+xr2a_2 r2a_2 r2a_3 vss sky130_fd_pr__res_high_po_2p85 l=17
+xr2a_3 r2a_3 r2a_4 vss sky130_fd_pr__res_high_po_2p85 l=17
+xr2a_4 r2a_4 r2a_5 vss sky130_fd_pr__res_high_po_2p85 l=17
+xr2a_5 r2a_5 r2a_6 vss sky130_fd_pr__res_high_po_2p85 l=17
+xr2a_6 r2a_6 r2a_7 vss sky130_fd_pr__res_high_po_2p85 l=17
+xr2a_7 r2a_7 r2a_8 vss sky130_fd_pr__res_high_po_2p85 l=17
+xr2a_8 r2a_8 r2a_9 vss sky130_fd_pr__res_high_po_2p85 l=17
+xr2a_9 r2a_9 xr vss sky130_fd_pr__res_high_po_2p85 l=17
+xmc xr vcg_f d4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one M2 finger
+xm5r vdd vdd or or sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.6 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ holds M1R drain at the level of o
+xm1r or vg1 d4 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one M1 finger
+xm4d d4 xr vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one M4 finger
+
+* input level, about 0.3 V from ground
+xm1d_0 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ two M1 fingers, set vg1
+xm1d_1 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xr2c vdd vcg vss sky130_fd_pr__res_high_po_0p69 l=33 $ tracks (vdd - x)/R2
+xrd vcg d2d vss sky130_fd_pr__res_high_po_0p69 l=11 $ drops M2D drain to about x
+xm2d d2d vcg inr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one M2 finger
+xrr inr vss vss sky130_fd_pr__res_high_po_0p69 l=8 $ 4.3k
+
+* bias line filters, 0.8 us
+xrfs xr vsink_f vss sky130_fd_pr__res_high_po_0p35 l=430
+xcfs vsink_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrfc vcg vcg_f vss sky130_fd_pr__res_high_po_0p35 l=430
+xcfc vcg_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+.ends tia_core

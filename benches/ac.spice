@@ -20,6 +20,7 @@ xdut vdd 0 in out trim2 trim1 trim0 habfcg
 xload out 0 la_input
 
 .control
+let gains = vector(8)
 foreach code 0 1 2 3 4 5 6 7
   let b2 = floor($code / 4)
   let b1 = floor($code / 2) - 2 * b2
@@ -32,7 +33,10 @@ foreach code 0 1 2 3 4 5 6 7
   meas ac zt_vdb find vdb(out) at=10meg
   let zt_dbohm = zt_vdb + 120
   print zt_dbohm
+  let gains[$code] = zt_dbohm
 end
+let zt_min_dbohm = vecmin(gains)
+print zt_min_dbohm
 .endc
 
 .end

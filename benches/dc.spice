@@ -19,6 +19,7 @@ xload out 0 la_input
 
 .control
 let levels = vector(8)
+let headroom = vector(8)
 foreach code 0 1 2 3 4 5 6 7
   let b2 = floor($code / 4)
   let b1 = floor($code / 2) - 2 * b2
@@ -37,10 +38,13 @@ foreach code 0 1 2 3 4 5 6 7
   let o_minus_in_v = o_v - in_v
   print x_minus_in_v o_minus_in_v
   let levels[$code] = out_v
+  let headroom[$code] = x_minus_in_v
 end
 let out_min_v = vecmin(levels)
 let out_max_v = vecmax(levels)
 print out_min_v out_max_v
+let x_minus_in_min_v = vecmin(headroom)
+print x_minus_in_min_v
 .endc
 
 .end

@@ -45,7 +45,8 @@ the plan, and the row, unit case or run that covers it now. No limit was eased.
      - high
      - Codes are scanned upward, the last code within target is kept, the scan stops at the
        first code above it, and code 0 with trim_ok = 0 is returned when none passes. The
-       target comes from transistor .ac peaking. Noisy steps are averaged 64 times.
+       target comes from transistor .ac peaking. A tester, and the model with its noise,
+       average 64 steps (the transistor steps in simulation are noiseless).
      - unit cases of the trim rule (code 0 above target, a non-monotonic overshoot, every
        code within target, unequal overshoots in both orders); rows bandwidth and peaking
    * - 5
@@ -145,3 +146,42 @@ the plan, and the row, unit case or run that covers it now. No limit was eased.
      - low
      - The photocurrent is the bench photodiode's drive input, replaced by the step or PRBS.
      - every bench
+
+A second reading of the plan against the specification, again without simulation, added
+the cases below. Cases 20 and 21 were run on the first circuit before they were entered
+here. Case 22 concerns a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 20
+     - The mismatch rows see only the buffer, since Cb isolates out from the core. A
+       threshold mismatch between the sink and its single-finger replica moves I2, and x
+       moves by R2 times that. The first circuit showed x with a sigma of 86 mV at tt.
+     - medium
+     - Project rows hold the core itself under fixed-seed mismatch at every corner:
+       transimpedance at 10 MHz (at least 52 dBOhm), noise at code 7 (at most 1.0 uA) and
+       x - in (at least 0.25 V), each at 3 sigma.
+     - rows transimpedance_mismatch, noise_mismatch, input_stage_headroom_mismatch
+   * - 21
+     - The start-up figure passes when the beta multiplier never starts, because the
+       current then settles at leakage within nanoseconds.
+     - high
+     - The start-up bench runs a second copy of the circuit on a steady supply, and the
+       final reference current must lie within 2 % of that conducting point.
+     - row startup_current at both ramps
+   * - 22
+     - Production trim reads the overshoot at out, an on-chip node that a tester cannot
+       load without moving its pole to about 0.7 GHz, so the rule would climb to a code
+       that peaks too much once the probe is gone.
+     - high
+     - Not built yet. Production test must observe out through an on-chip test path whose
+       load and response are part of the trim bench, and the target must be set through
+       that path.
+     - pending item test_observation

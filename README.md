@@ -1,0 +1,107 @@
+# habfcg
+
+habfcg is the transimpedance front end of the optical receiver in a 1.25 Gb/s link chip, in
+SKY130 at 1.8 V. It turns the current of a 200 fF photodiode, bonded through 1 nH onto a
+60 fF pad, into a voltage for the limiting amplifier's 150 fF input. The core is a
+feedforward common-gate (FCG) TIA after "Feedforward common-gate transimpedance amplifier
+circuit based on a CMOS active inductor in parallel" (Infrared and Laser Engineering, 2022,
+Sections 1 and 2). Both of its common-source stages are loaded by an lvt NMOS active
+inductor, and the gate resistor of the output inductor is a 3-bit res_high_po trim array
+whose code is set at pins by a production-test procedure that reads the step overshoot.
+
+```
+            vdd                 vdd                 vdd ──trim_array──┐ (trim2..0)
+             │                   │                   │               │
+             R2            R3──M6 (lvt)          M5 (lvt, own p-well)┘
+             │                   │                   │
+ in ──┬── M2 ┴─ x ── M3 ──────── y ─ yc ─Cy─ yg      o ──Cb── follower (lvt) ── out ── 150 fF
+      │   (gate vcg)                         │       │        (gate from replica)
+      │                                      └─ M1 gate, M1: source in, drain o
+      M4 sink (replica of the R2 branch)
+      │
+     vss           bias: beta multiplier with start-up ── icore (tia_core), ibuf (buffer)
+```
+
+Every DC level is set from ground by replicas fed with the bias block's reference currents,
+so the two AC couplings (Cy into M1's gate, Cb into the follower) take one gate-source drop
+out of each stack: in sits near 0.33 V and out near 0.65 V at every corner.
+
+## Results
+
+Every figure below comes from the schematic (SPICE netlists with estimated wire loads, no
+layout extracted yet) and was made by RUN_PLACEHOLDER. Rows marked stretch gate nothing.
+
+RESULTS_PLACEHOLDER
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim` | the whole circuit at tt from power-up: production trim, then a PRBS7 eye; prints the kept code, the output level and the eye opening |
+| `make check` | the test command that CI runs: unit tests, the open items, then `signoff run signoff/habfcg.toml` |
+
+`bash .ci/run` installs what the checks use and runs `make check`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off, installed with the machine image. Its last line decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything failing stands in signoff/pending |
+| ngspice 45 | every bench, with one thread a run |
+| SKY130 PDK under `$PDK_ROOT` | device models, loaded by corner through signoff |
+| Python 3 with numpy and pytest | production trim, the project's measurements and their unit tests (installed by .ci/run in a virtual environment) |
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| habfcg | circuits/habfcg.spice | vdd vss in out trim2 trim1 trim0 |
+| tia_core | circuits/tia_core.spice | vdd vss in o y yc trim2 trim1 trim0 icore |
+| trim_array | circuits/trim_array.spice | hi lo trim2 trim1 trim0 vdd vss |
+| buffer | circuits/buffer.spice | vdd vss in out ibuf |
+| bias | circuits/bias.spice | vdd vss icore ibuf |
+
+y and yc are joined at the top level; the loop bench opens them to place its probe.
+
+## Production trim
+
+code = 4·trim2 + 2·trim1 + trim0, and code 4 is the untrimmed code. A high pin opens its
+PMOS switch and adds its segment, so the gate resistance of M5 rises with the code.
+
+The trim runs at test conditions, that is the corner's process and passives at 1.8 V and
+27 °C, because a part keeps the code it got on the tester. A photocurrent step from 0 to
+20 µA (50 ps edge, 1 ps maximum step, fixed tolerances) is applied at codes 0, 1, 2 and up,
+the overshoot (peak − final)/(final − initial) is read at out, and the last code whose
+overshoot is at most the target is kept. The scan stops at the first code above the target.
+When code 0 is already above it, code 0 is kept and trim_ok reads 0. Every after-trim figure
+is then taken at the corner's own supply and temperature with the kept code. The rule lives
+in prodtest/trim.py and every after-trim bench calls it unchanged.
+
+The target is 12 %. It was set from the trim bench at tt (`signoff sim
+signoff/habfcg.toml trim --corner tt`), which prints the overshoot and the .ac peaking at
+every code: codes 3 and 4 overshoot by 10.45 % and 13.57 % and peak by 0.64 dB and 0.96 dB.
+A target midway between them keeps code 3, which leaves about 0.9 dB of room for the drift
+from 27 °C to the cold and low-supply corners.
+
+Note that the tester cannot load out as the bench reads it. The on-chip path through which
+production test observes out is not designed yet, and it stands in signoff/pending. Once it
+exists, its load belongs in the trim bench and the target must be set through it.
+
+## Bench photodiode
+
+benches/photodiode.spice holds the bench's photodiode: a current source with 200 fF,
+10 µS and 20 Ω, returned to vdd, behind a 1 nH bond wire with a Q of 30 at 1.2 GHz
+(0.251 Ω) and a 60 fF pad. Its photocurrent is a drive voltage in microamperes (10 µA DC by
+default, replaced by a step or a PRBS). Note that the 10 µS shunt also carries about 15 µA
+of DC into in, since in sits about 1.5 V below vdd.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| circuits/ | one SPICE subcircuit a block |
+| benches/ | ngspice decks and the two command benches (trim, function) |
+| prodtest/ | production trim and the measurements (overshoot, bandwidth, peaking, eye) |
+| signoff/ | the configuration, the copy of the locked limits and the open items |
+| tests/ | unit tests of the measurements; cases/, fixtures/ and faults/ as they come |
+| doc/ | the design review table and design notes |

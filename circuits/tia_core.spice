@@ -6,10 +6,10 @@
 
 * Matched devices are repeated single fingers. The kit's corner shift of Vt
 * depends on instance width, so an nf= device would drift from its one-finger
-* replica at ss and ff.
+* copy at ss and ff.
 
 * input sink
-xm4_0 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same finger as M3 and M4D, so x sits at Vgs3
+xm4_0 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same finger as M3, so x sits at Vgs3
 xm4_1 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm4_2 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm4_3 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -72,25 +72,6 @@ xmi icore icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=
 xmn1 pb icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xmp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ four 2 um units
 xmp1 vg1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 32 uA into M1D
-xmp2 d4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/10 of the photodiode DC current
-
-* input stage replica at 1:10, its diode M4D sets the sink
-* xr tracks x only while every device here is one finger of its core device at
-* the same terminal voltages, so keep them drawn beside M2, M1 and M4.
-xr2a_0 vdd r2a_1 vss sky130_fd_pr__res_high_po_2p85 l=17 $ ten R2 units
-xr2a_1 r2a_1 r2a_2 vss sky130_fd_pr__res_high_po_2p85 l=17
-xr2a_2 r2a_2 r2a_3 vss sky130_fd_pr__res_high_po_2p85 l=17
-xr2a_3 r2a_3 r2a_4 vss sky130_fd_pr__res_high_po_2p85 l=17
-xr2a_4 r2a_4 r2a_5 vss sky130_fd_pr__res_high_po_2p85 l=17
-xr2a_5 r2a_5 r2a_6 vss sky130_fd_pr__res_high_po_2p85 l=17
-xr2a_6 r2a_6 r2a_7 vss sky130_fd_pr__res_high_po_2p85 l=17
-xr2a_7 r2a_7 r2a_8 vss sky130_fd_pr__res_high_po_2p85 l=17
-xr2a_8 r2a_8 r2a_9 vss sky130_fd_pr__res_high_po_2p85 l=17
-xr2a_9 r2a_9 xr vss sky130_fd_pr__res_high_po_2p85 l=17
-xmc xr vcg_f d4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one M2 finger
-xm5r vdd vdd or or sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.6 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ holds M1R drain at the level of o
-xm1r or vg1 d4 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one M1 finger
-xm4d d4 xr vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one M4 finger
 
 * input level, about 0.3 V from ground
 xm1d_0 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ two M1 fingers, set vg1
@@ -100,9 +81,16 @@ xrd vcg d2d vss sky130_fd_pr__res_high_po_0p69 l=11 $ drops M2D drain to about x
 xm2d d2d vcg inr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one M2 finger
 xrr inr vss vss sky130_fd_pr__res_high_po_0p69 l=8 $ 4.3k
 
-* bias line filters, 0.8 us
-xrfs xr vsink_f vss sky130_fd_pr__res_high_po_0p35 l=430
+* sink gate from x
+* M4 takes its gate from x through a 0.8 us filter, so the sink settles where x
+* is the Vgs of an M4 finger at I4/10, as for M3, and the ten fingers average
+* their mismatch. The loop gain is about 5 and crosses unity near 0.35 MHz, just
+* under the coupling corner, so a faster filter would lift the low corner of Zt.
+xrfx x xf vss sky130_fd_pr__res_high_po_0p35 l=100 $ short first segment, about 2 fF on x
+xrfs xf vsink_f vss sky130_fd_pr__res_high_po_0p35 l=330
 xcfs vsink_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* vcg filter, 0.8 us
 xrfc vcg vcg_f vss sky130_fd_pr__res_high_po_0p35 l=430
 xcfc vcg_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 

@@ -7,3 +7,5 @@ came out about 18 % high, and because x moves by R2 times any error in I2, I3 fe
 Fix: a 1:10 replica of the whole input stage (ten R2 units, one M2 finger, one M1 finger over
 a small M5, one M4 finger held at the level of in). Its diode M4D drives the sink directly,
 so x follows the replica's x whatever errors vg1 and vcg carry.
+
+This replica was later removed for its mismatch (see the note on sink mismatch).

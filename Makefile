@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/habfcg.toml
 
-.PHONY: check test pending signoff sim clean
+.PHONY: check test pending signoff sim plots clean
 
 check: test pending signoff
 
@@ -21,6 +21,12 @@ signoff:
 # whole circuit at tt from power-up: kept code, output level and eye
 sim:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# the README's plots, from runs at tt; needs matplotlib
+plots:
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -76,6 +76,7 @@ def power_up_deck(header, netlist, folder, code, bits):
         "save v(out)",
         f"tran {MAX_STEP:g} {stop:.9g} 0 10n",
         f"meas tran settled_out_v avg v(out) from={SETTLE - 200e-9:.9g} to={SETTLE - EDGE:.9g}",
+        f"meas tran earlier_out_v avg v(out) from={SETTLE - 600e-9:.9g} to={SETTLE - 400e-9:.9g}",
         f"wrdata {folder}/prbs.txt v(out)",
         ".endc",
         ".end",
@@ -96,10 +97,16 @@ def main():
     deck = folder / "power_up.sp"
     deck.write_text(power_up_deck(header, netlist, folder, code, bits))
     log = spice.run(deck, minutes=25)
-    level = [line for line in log.splitlines() if line.strip().startswith("settled_out_v")]
-    if not level:
-        raise measure.MeasurementError("power-up: the settled output level was not measured")
-    print(f"out_v = {float(level[-1].split('=')[1].split()[0]):.4g}")
+    levels = {}
+    for line in log.splitlines():
+        name, _, rest = line.partition("=")
+        if name.strip() in ("settled_out_v", "earlier_out_v") and rest.split():
+            levels[name.strip()] = float(rest.split()[0])
+    if len(levels) != 2:
+        raise measure.MeasurementError(f"power-up: output levels before the record not measured ({sorted(levels)})")
+    print(f"out_v = {levels['settled_out_v']:.4g}")
+    # drift of out over the 400 ns before the record: the bias must have settled
+    print(f"pre_record_drift_mv = {1e3 * abs(levels['settled_out_v'] - levels['earlier_out_v']):.4g}")
 
     time, value = spice.read_wrdata(folder / "prbs.txt")
     keep = time >= SETTLE - BIT_TIME

@@ -185,3 +185,55 @@ here. Case 22 concerns a part that is not built yet.
        load and response are part of the trim bench, and the target must be set through
        that path.
      - pending item test_observation
+
+The fix for case 20 changed the architecture: the sink now takes its gate from x through
+the 0.8 us filter instead of from a 1:10 replica of the input stage. A reviewer who had no
+part in the change read the requirements, the plan and the change, and worked cases through
+it by hand. Its findings and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - I3 = 0.6 I4 does not hold, since M4 runs at about 0.3 V of drain voltage and M3 at
+       about 1.1 V, and I3 follows the supply and R2 (estimated 0.30 mA at ss_cold and
+       about 0.6 mA at ff_hot).
+     - medium
+     - No change. The replica it replaced gave the same corner spread (0.31 to 0.64 mA),
+       and the rows that I3 feeds hold at every corner. The ratio is a measured property
+       and the notes say so.
+     - rows transimpedance, bandwidth, noise, power, loop_stability
+   * - 24
+     - Settling after power-up takes up to 10 or 11 us when the references arrive late,
+       against the 2 us that the plan assumed, and leftover drift shows in the eye.
+     - medium
+     - The PRBS record starts 14 us after the supply ramp, and a project row fails the
+       function bench when out drifts by more than 0.5 mV in the 400 ns before it.
+     - row function_settled
+   * - 25
+     - The new loop has no stability or start-up check of its own in CI.
+     - medium
+     - Not built yet. Block runs that broke the loop in the filter branch gave 87 to 90
+       degrees at every corner.
+     - pending item local_loops
+   * - 26
+     - The loop adds droop inside the 5 ns step window, which raises the overshoot reading
+       by about 0.6 points, and a tester repeating steps quickly sees less of it.
+     - low
+     - The target is set from this bench with the bias as built, and it lies 1.5 points
+       from the nearest code at tt. A tester must space its steps so that each starts
+       settled (20 us or more).
+     - trim bench; production trim section of the README
+   * - 27
+     - The bias-line rule (corner at most 200 kHz, time constant at most 1 us) cannot hold
+       at every corner, since the kit's resistor and capacitor corners spread the RC from
+       0.58 to 1.06 us.
+     - low
+     - The rule is held at nominal. Noise and settling are checked at the corners instead.
+     - rows noise, noise_mismatch, startup, function_settled

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Draws the README's plots from the trim and function runs that `make plots` makes at tt."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from prodtest import measure, spice  # noqa: E402
+from benches import function  # noqa: E402
+
+TRIM = ROOT / "build/signoff/habfcg.sim.trim/spec/trim/tt"
+POWER_UP = ROOT / "build/signoff/habfcg.sim.function/spec/function/tt"
+OUT = ROOT / "doc"
+
+
+def transimpedance():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for code in range(8):
+        frequency, magnitude = spice.read_wrdata(TRIM / f"ac_code{code}.txt")
+        # the drive is in microamperes, so volts per volt are megaohms
+        axis.semilogx(frequency, 20 * np.log10(magnitude * 1e6), label=f"code {code}")
+    axis.set(xlim=(1e7, 3e10), ylim=(40, 65), xlabel="frequency (Hz)", ylabel="Zt at out (dBOhm)",
+             title="Transimpedance at every trim code, tt, schematic")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "transimpedance_tt.png")
+
+
+def steps():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for code in range(8):
+        time, value = spice.read_wrdata(TRIM / f"step{code}.txt")
+        axis.plot(time * 1e9, (value - value[0]) * 1e3, label=f"code {code}")
+    axis.set(xlim=(0, 3), xlabel="time (ns)", ylabel="out - initial (mV)",
+             title="20 uA photocurrent step at every code, tt, 1.8 V, 27 C")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "steps_tt.png")
+
+
+def eye():
+    time, value = spice.read_wrdata(POWER_UP / "prbs.txt")
+    start = function.SETTLE + function.SKIPPED_BITS * function.BIT_TIME
+    keep = time >= start
+    phase = ((time[keep] - start) % (2 * function.BIT_TIME)) * 1e12
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.plot(phase, value[keep] * 1e3, ",", alpha=0.6)
+    axis.set(xlabel="time in two bits (ps)", ylabel="out (mV)", title="PRBS7 eye at 1.25 Gb/s, 0 to 20 uA, tt, schematic")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "eye_tt.png")
+
+
+if __name__ == "__main__":
+    try:
+        transimpedance()
+        steps()
+        eye()
+    except measure.MeasurementError as error:
+        sys.exit(f"plots: {error}; run `make plots`, which makes the runs first")

@@ -22,9 +22,14 @@ whose code is set at pins by a production-test procedure that reads the step ove
      vss           bias: beta multiplier with start-up ── icore (tia_core), ibuf (buffer)
 ```
 
-Every DC level is set from ground by replicas fed with the bias block's reference currents,
-so the two AC couplings (Cy into M1's gate, Cb into the follower) take one gate-source drop
-out of each stack: in sits near 0.33 V and out near 0.65 V at every corner.
+Every DC level is set from ground rather than hung from vdd. The two AC couplings (Cy into
+M1's gate, Cb into the follower) take one gate-source drop out of each stack, and replicas
+fed with the bias block's reference currents set M1's gate and the follower's gate, so in
+sits near 0.33 V and out near 0.65 V at every corner. The sink M4 takes its gate from x
+through a 0.8 us RC filter. x then settles at the gate-source voltage of one sink finger,
+which is also the finger of M3, and the ten sink fingers average their mismatch (x moves by
+6 mV rms over mismatch at tt). This slow loop crosses unity near 0.34 MHz, below Cy's
+coupling corner, so the transimpedance is flat from about 0.4 MHz up.
 
 ## Results
 
@@ -81,7 +86,9 @@ The target is 12 %. It was set from the trim bench at tt (`signoff sim
 signoff/habfcg.toml trim --corner tt`), which prints the overshoot and the .ac peaking at
 every code: codes 3 and 4 overshoot by 10.45 % and 13.57 % and peak by 0.64 dB and 0.96 dB.
 A target midway between them keeps code 3, which leaves about 0.9 dB of room for the drift
-from 27 °C to the cold and low-supply corners.
+from 27 °C to the cold and low-supply corners. The sink loop droops the step by about 1 %
+within the 5 ns window, and the target includes it, so a tester must space its steps by
+20 µs or more so that each starts settled.
 
 Note that the tester cannot load out as the bench reads it. The on-chip path through which
 production test observes out is not designed yet, and it stands in signoff/pending. Once it

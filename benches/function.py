@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The whole front end from power-up: production trim, then a PRBS7 eye at the corner with the kept code."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from prodtest import measure, spice, trim  # noqa: E402
 RAMP = 1e-6
 AVERAGE_UA = 10
 HIGH_UA = 20
-SETTLE = 14e-6
+SETTLE = 20e-6
 BIT_TIME = 800e-12
 EDGE = 80e-12
 BITS = 254
@@ -49,16 +48,7 @@ def power_up_deck(header, netlist, folder, code, bits):
     b2, b1, b0 = trim.bits(code)
     stop = SETTLE + len(bits) * BIT_TIME
     record = SETTLE - 2 * BIT_TIME
-    lines = [
-        "* power-up and PRBS7",
-        f'.include "{header}"',
-        ".param supply={vdd}",
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/circuits/habfcg.spice"',
-        f'.include "{ROOT}/benches/photodiode.spice"',
-        f".param b2={b2} b1={b1} b0={b0}",
-        f"vsupply vdd 0 pwl(0 0 {RAMP:g} {{supply}})",
-        "xpd vdd 0 in drive photodiode",
+    drive = [
         "vdrive drive 0 pwl(",
         *pwl_lines(drive_points(bits)),
         "+ )",
@@ -68,9 +58,11 @@ def power_up_deck(header, netlist, folder, code, bits):
         *pwl_lines(pace_points(record, stop)),
         "+ )",
         "rpace pace 0 1k",
-        *spice.trim_pins(),
-        "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
-        "xload out 0 la_input",
+    ]
+    lines = [
+        "* power-up and PRBS7",
+        f".param b2={b2} b1={b1} b0={b0}",
+        *spice.front_end(header, netlist, ROOT, [".param supply={vdd}"], f"vsupply vdd 0 pwl(0 0 {RAMP:g} {{supply}})", drive),
         ".options reltol=1e-4",
         ".control",
         "save v(out)",
@@ -85,9 +77,7 @@ def power_up_deck(header, netlist, folder, code, bits):
 
 
 def main():
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, folder = spice.signoff_files()
 
     code, ok, _ = trim.production_trim(header, netlist, ROOT, folder)
     print(f"trim_code = {code}")

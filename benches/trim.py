@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Production trim at test conditions, then bandwidth, peaking and noise at the corner with the kept code."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -21,18 +20,9 @@ def after_trim_deck(header, netlist, folder, code):
     """.ac at every code and .noise at the kept code and code 7, at the corner's own vdd and temperature."""
     lines = [
         "* after-trim response and noise",
-        f'.include "{header}"',
-        ".param supply={vdd}",
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/circuits/habfcg.spice"',
-        f'.include "{ROOT}/benches/photodiode.spice"',
         ".param b2=0 b1=0 b0=0",
-        "vsupply vdd 0 {supply}",
-        "xpd vdd 0 in drive photodiode",
-        "vdrive drive 0 dc 10 ac 1",
-        *spice.trim_pins(),
-        "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
-        "xload out 0 la_input",
+        *spice.front_end(header, netlist, ROOT, [".param supply={vdd}"], "vsupply vdd 0 {supply}",
+                         ["vdrive drive 0 dc 10 ac 1"]),
         ".control",
     ]
 
@@ -52,9 +42,7 @@ def after_trim_deck(header, netlist, folder, code):
 
 
 def main():
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist, folder = spice.signoff_files()
 
     code, ok, overshoots = trim.production_trim(header, netlist, ROOT, folder)
     for each, value in overshoots.items():

@@ -213,8 +213,9 @@ it by hand. Its findings and what was done with each:
      - Settling after power-up takes up to 10 or 11 us when the references arrive late,
        against the 2 us that the plan assumed, and leftover drift shows in the eye.
      - medium
-     - The PRBS record starts 14 us after the supply ramp, and a project row fails the
-       function bench when out drifts by more than 0.5 mV in the 400 ns before it.
+     - The PRBS record starts 20 us after the supply ramp, and a project row fails the
+       function bench when out drifts by more than 0.5 mV in the 400 ns before it. The row
+       caught 1.4 mV at ss_cold with the record at 14 us, from the buffer's bias chain.
      - row function_settled
    * - 25
      - The new loop has no stability or start-up check of its own in CI.

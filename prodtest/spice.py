@@ -1,7 +1,9 @@
 """ngspice runs for the project's command benches."""
 
+import os
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
@@ -50,3 +52,29 @@ def trim_pins(supply="supply"):
     """Each trim pin through 1 kOhm from the supply or 0, by the parameters b2, b1 and b0."""
     return [line for pin in (2, 1, 0)
             for line in (f"vtrim{pin} trimdrive{pin} 0 {{{supply}*b{pin}}}", f"rtrim{pin} trimdrive{pin} trim{pin} 1k")]
+
+
+def signoff_files():
+    """The model header, the cells' netlist and the run folder that signoff hands a command bench."""
+    return tuple(Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+
+
+def front_end(header, netlist, root, conditions, supply, drive):
+    """Deck lines of the whole front end with its photodiode, trim pins and load.
+
+    conditions are lines placed after the model header (a later .temp or .param wins),
+    supply is the source of vdd and drive the lines that make the drive node.
+    """
+    return [
+        f'.include "{header}"',
+        *conditions,
+        f'.include "{netlist}"',
+        f'.include "{root}/circuits/habfcg.spice"',
+        f'.include "{root}/benches/photodiode.spice"',
+        supply,
+        "xpd vdd 0 in drive photodiode",
+        *drive,
+        *trim_pins(),
+        "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
+        "xload out 0 la_input",
+    ]

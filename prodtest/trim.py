@@ -52,21 +52,12 @@ def bits(code):
 
 def step_deck(header, netlist, root, folder):
     """Step transients at every code, at the test supply and temperature."""
+    drive = f"vdrive drive 0 pwl(0 {STEP_LOW_UA} {STEP_TIME} {STEP_LOW_UA} {STEP_TIME + STEP_EDGE} {STEP_HIGH_UA})"
     lines = [
         "* production trim steps",
-        f'.include "{header}"',
-        f".temp {TEST_TEMP}",
-        f".param supply={TEST_VDD}",
-        f'.include "{netlist}"',
-        f'.include "{root}/circuits/habfcg.spice"',
-        f'.include "{root}/benches/photodiode.spice"',
         ".param b2=1 b1=0 b0=0",
-        "vsupply vdd 0 {supply}",
-        "xpd vdd 0 in drive photodiode",
-        f"vdrive drive 0 pwl(0 {STEP_LOW_UA} {STEP_TIME} {STEP_LOW_UA} {STEP_TIME + STEP_EDGE} {STEP_HIGH_UA})",
-        *spice.trim_pins(),
-        "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
-        "xload out 0 la_input",
+        *spice.front_end(header, netlist, root, [f".temp {TEST_TEMP}", f".param supply={TEST_VDD}"],
+                         "vsupply vdd 0 {supply}", [drive]),
         ".options reltol=1e-4 abstol=1e-12 vntol=1e-7",
         ".control",
     ]

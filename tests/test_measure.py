@@ -1,7 +1,6 @@
 """Known-answer tests of the project's measurements and the trim rule."""
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest

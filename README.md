@@ -10,16 +10,16 @@ inductor, and the gate resistor of the output inductor is a 3-bit res_high_po tr
 whose code is set at pins by a production-test procedure that reads the step overshoot.
 
 ```
-            vdd                 vdd                 vdd ──trim_array──┐ (trim2..0)
-             │                   │                   │               │
-             R2            R3──M6 (lvt)          M5 (lvt, own p-well)┘
-             │                   │                   │
- in ──┬── M2 ┴─ x ── M3 ──────── y ─ yc ─Cy─ yg      o ──Cb── follower (lvt) ── out ── 150 fF
-      │   (gate vcg)                         │       │        (gate from replica)
-      │                                      └─ M1 gate, M1: source in, drain o
-      M4 sink (replica of the R2 branch)
-      │
-     vss           bias: beta multiplier with start-up ── icore (tia_core), ibuf (buffer)
+          vdd              vdd                      vdd
+           |                |  gate: R3 to vdd       |  gate: trim_array to vdd (trim2..0)
+           R2               M6 (lvt)                 M5 (lvt, own p-well)
+           |                |                        |
+ in --+-- M2 --- x --- M3 --- y == yc -- Cy -- yg     o -- Cb -- follower (lvt) -- out -- 150 fF
+      |  (gate vcg)                          |        |          (gate from a replica)
+      |                                      +-- M1: gate yg, source in, drain o
+      M4 sink (gate from x through an RC filter)
+      |
+     vss          bias: beta multiplier with start-up, sources icore (tia_core) and ibuf (buffer)
 ```
 
 Every DC level is set from ground rather than hung from vdd. The two AC couplings (Cy into

@@ -34,7 +34,8 @@ coupling corner, so the transimpedance is flat from about 0.4 MHz up.
 ## Results
 
 Every figure below comes from the schematic (SPICE netlists with estimated wire loads, no
-layout extracted yet) and was made by `signoff run signoff/habfcg.toml` on commit 7afd2f1 (2026-12-21), which ended in SIGNOFF OPEN. Rows marked stretch gate nothing.
+layout extracted yet) and was made by `signoff run signoff/habfcg.toml` on commit 7afd2f1
+(2026-12-21), which ended in SIGNOFF OPEN. Rows marked stretch gate nothing.
 
 | Row | Limit | tt | Worst of five corners | Source |
 |---|---|---|---|---|

@@ -66,6 +66,8 @@ cw_in in vss 5f $ estimated wire load
 cw_x x vss 3f $ estimated wire load
 cw_y y vss 3f $ estimated wire load
 cw_o o vss 5f $ estimated wire load, with the p-well junction of xm5
+* The kit's MIM model has no plate parasitic: Cy's bottom plate (met3) sits on yg.
+cw_yg yg vss 12f $ estimated, met3 area and fringe of Cy
 
 * reference current
 xmi icore icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 25 uA at about 0.74 V

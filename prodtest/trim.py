@@ -4,10 +4,10 @@ import numpy as np
 
 from . import measure, spice
 
-# Overshoot target of the trim rule, as a fraction. Set from transistor .ac runs at tt:
-# the code kept with this target has at most 1.0 dB of peaking (see the datasheet,
-# section Production trim, for the runs behind it).
-TARGET = 0.12
+# Overshoot target of the trim rule, as a fraction. Set from the trim bench at tt, which
+# prints overshoot and .ac peaking at every code: the kept code has at most 1.0 dB of
+# peaking (README, section Production trim, gives the run behind it).
+TARGET = 0.13
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8

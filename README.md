@@ -129,11 +129,11 @@ When code 0 is already above it, code 0 is kept and trim_ok reads 0. Every after
 is then taken at the corner's own supply and temperature with the kept code. The rule lives
 in prodtest/trim.py and every after-trim bench calls it unchanged.
 
-The target is 12 %. It was set from the trim bench at tt (`signoff sim
-signoff/habfcg.toml trim --corner tt`, commit 7afd2f1), which prints the overshoot and the
-.ac peaking at every code: codes 3 and 4 overshoot by 10.69 % and 13.72 % and peak by
-0.61 dB and 0.93 dB.
-A target midway between them keeps code 3, which leaves about 0.9 dB of room for the drift
+The target is 13 %. It was set from the trim bench at tt (`signoff sim
+signoff/habfcg.toml trim --corner tt`, commit COMMIT_PLACEHOLDER), which prints the overshoot and the
+.ac peaking at every code: codes 3 and 4 overshoot by 11.88 % and 15.13 % and peak by
+0.68 dB and 1.03 dB. A target between them keeps code 3, which leaves about 0.8 dB of room
+for the drift
 from 27 °C to the cold and low-supply corners. The sink loop droops the step by about 1 %
 within the 5 ns window, and the target includes it, so a tester must space its steps by
 20 µs or more so that each starts settled.

@@ -34,23 +34,23 @@ coupling corner, so the transimpedance is flat from about 0.4 MHz up.
 ## Results
 
 Every figure below comes from the schematic (SPICE netlists with estimated wire loads, no
-layout extracted yet) and was made by `signoff run signoff/habfcg.toml` on commit 7afd2f1
-(2026-12-21), which ended in SIGNOFF OPEN. Rows marked stretch gate nothing.
+layout extracted yet) and was made by `bash .ci/run` on a clean clone of commit f33edcf
+(2026-12-21), whose `signoff run signoff/habfcg.toml` ended in SIGNOFF OPEN. Rows marked stretch gate nothing.
 
 | Row | Limit | tt | Worst of five corners | Source |
 |---|---|---|---|---|
 | transimpedance at 10 MHz, every code | ≥ 52 dBΩ | 58.7 dBΩ | 56.4 dBΩ (ff_cold) | schematic |
-| bandwidth after trim | ≥ 1.2 GHz | 3.82 GHz | 2.91 GHz (ss_hot) | schematic |
-| bandwidth after trim (stretch) | ≥ 1.6 GHz | 3.82 GHz | 2.91 GHz (ss_hot) | schematic |
-| peaking after trim | ≤ 1.5 dB | 0.61 dB | 0.83 dB (ff_cold) | schematic |
-| peaking at the untrimmed code 4 (reported) | none | 0.93 dB | 1.25 dB | schematic |
+| bandwidth after trim | ≥ 1.2 GHz | 3.92 GHz | 2.95 GHz (ss_hot) | schematic |
+| bandwidth after trim (stretch) | ≥ 1.6 GHz | 3.92 GHz | 2.95 GHz (ss_hot) | schematic |
+| peaking after trim | ≤ 1.5 dB | 0.68 dB | 0.90 dB (ff_cold) | schematic |
+| peaking at the untrimmed code 4 (reported) | none | 1.03 dB | 1.36 dB (ff_cold) | schematic |
 | input-referred noise, 1 MHz to 1.2 GHz, after trim | ≤ 1.0 µA | 0.586 µA | 0.673 µA (ff_hot) | schematic |
 | output DC level, every code | 0.3 to 1.1 V | 0.655 V | 0.637 to 0.687 V | schematic |
 | output level, lowest and highest over codes, 3σ of 30 samples | 0.3 to 1.1 V | 0.631 to 0.682 V | 0.614 to 0.715 V | schematic |
 | power | ≤ 10 mW (tt) | 3.68 mW | | schematic |
 | eye opening, whole circuit from power-up (typical) | ≥ 85 % | 97.7 % | | schematic |
-| eye opening, whole circuit from power-up | ≥ 85 % | 97.7 % | 96.9 % (ff_cold) | schematic |
-| phase margin of the FCG loop, every code | ≥ 45° | 81.5° | 81.5° (tt) | schematic |
+| eye opening, whole circuit from power-up | ≥ 85 % | 97.7 % | 97.0 % (ff_cold) | schematic |
+| phase margin of the FCG loop, every code | ≥ 45° | 78.8° | 78.8° (tt) | schematic |
 | start-up, 10 ns and 100 µs ramps | ≤ 5 µs | 0.14 µs | 0.35 µs (ss_cold, 10 ns) | schematic |
 | model bandwidth against the transistors | ≤ 10 % | not built | | model (pending) |
 | model eye opening (stretch) | ≥ 60 % | not built | | model (pending) |
@@ -65,7 +65,7 @@ The project adds rows of its own, held the same way:
 | reference current after the ramp over its steady-supply value | 0.98 to 1.02 | 1.000 | 1.000 | schematic |
 | drift of out in the 400 ns before the PRBS record | ≤ 0.5 mV | 0.001 mV | 0.025 mV (ss_hot) | schematic |
 
-Production trim keeps code 3 at every corner (overshoot target 12 %). At tt the DC levels
+Production trim keeps code 3 at every corner (overshoot target 13 %). At tt the DC levels
 are in = 0.33 V, x − in = 0.61 V and o − in = 0.70 V. The plots below come from `make plots`
 (doc/plots.py draws them from the tt runs of the trim and function benches).
 
@@ -80,10 +80,11 @@ datasheet, and stability benches of the two slow local loops.
 
 ### CPU time
 
-One tt run of each bench (`signoff sim signoff/habfcg.toml BENCH --corner tt --samples 0`)
-took, in CPU seconds: ac 3.8, dc 4.5, noise 2.6, power 3.0, loop 6.1, startup 16.2 (both
-ramps), trim 36, function 66. The whole `signoff run` took 21.4 CPU minutes (2.8 minutes on
-8 cores), of which the three mismatch rows at five corners (450 runs) are about half.
+One tt run of each bench at commit f33edcf (`signoff sim signoff/habfcg.toml BENCH --corner
+tt --samples 0`) took, in CPU seconds: ac 4.2, dc 4.0, noise 2.6, power 2.8, loop 5.4,
+startup 13.9 (both ramps), trim 35, function 65. The whole CI run of commit f33edcf took 21.9 CPU minutes
+(3.1 minutes on 8 cores), of which the three mismatch rows at five corners (450 runs) are
+about half.
 
 ## Use
 
@@ -130,11 +131,10 @@ is then taken at the corner's own supply and temperature with the kept code. The
 in prodtest/trim.py and every after-trim bench calls it unchanged.
 
 The target is 13 %. It was set from the trim bench at tt (`signoff sim
-signoff/habfcg.toml trim --corner tt`, commit COMMIT_PLACEHOLDER), which prints the overshoot and the
+signoff/habfcg.toml trim --corner tt`, commit f33edcf), which prints the overshoot and the
 .ac peaking at every code: codes 3 and 4 overshoot by 11.88 % and 15.13 % and peak by
 0.68 dB and 1.03 dB. A target between them keeps code 3, which leaves about 0.8 dB of room
-for the drift
-from 27 °C to the cold and low-supply corners. The sink loop droops the step by about 1 %
+for the drift from 27 °C to the cold and low-supply corners. The sink loop droops the step by about 1 %
 within the 5 ns window, and the target includes it, so a tester must space its steps by
 20 µs or more so that each starts settled.
 

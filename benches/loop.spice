@@ -15,7 +15,7 @@ rtrim0 trimdrive0 trim0 1k
 * Two copies of the front end, one for each injection, so one .ac gives both.
 * Voltage injection: v(yc) - v(y) = 1.
 xpda vdd 0 ina photodiode_dc
-xcorea vdd 0 ina oa ya yca trim2 trim1 trim0 icorea tia_core
+xcorea vdd 0 ina oa ya yca sinka sinka trim2 trim1 trim0 icorea tia_core
 xbiasa vdd 0 icorea ibufa bias
 xbuffera vdd 0 oa outa ibufa buffer
 xloada outa 0 la_input
@@ -24,7 +24,7 @@ iprobea 0 yca dc 0
 
 * Current injection into the joined node
 xpdb vdd 0 inb photodiode_dc
-xcoreb vdd 0 inb ob yb ycb trim2 trim1 trim0 icoreb tia_core
+xcoreb vdd 0 inb ob yb ycb sinkb sinkb trim2 trim1 trim0 icoreb tia_core
 xbiasb vdd 0 icoreb ibufb bias
 xbufferb vdd 0 ob outb ibufb buffer
 xloadb outb 0 la_input

@@ -2,23 +2,23 @@
 
 .include trim_array.spice
 
-.subckt tia_core vdd vss in o y yc trim2 trim1 trim0 icore
+.subckt tia_core vdd vss in o y yc sink sinkg trim2 trim1 trim0 icore
 
 * Matched devices are repeated single fingers. The kit's corner shift of Vt
 * depends on instance width, so an nf= device would drift from its one-finger
 * copy at ss and ff.
 
 * input sink
-xm4_0 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same finger as M3, so x sits at Vgs3
-xm4_1 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4_2 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4_3 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4_4 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4_5 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4_6 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4_7 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4_8 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm4_9 in vsink_f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_0 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same finger as M3, so x sits at Vgs3
+xm4_1 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_2 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_3 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_4 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_5 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_6 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_7 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_8 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm4_9 in sinkg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * common gate and its load
 xm2_0 x vcg_f in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.41 mA, gm2*R2 about 11
@@ -89,8 +89,8 @@ xrr inr vss vss sky130_fd_pr__res_high_po_0p69 l=8 $ 4.3k
 * their mismatch. The loop gain is about 5 and crosses unity near 0.35 MHz, just
 * under the coupling corner, so a faster filter would lift the low corner of Zt.
 xrfx x xf vss sky130_fd_pr__res_high_po_0p35 l=100 $ short first segment, about 2 fF on x
-xrfs xf vsink_f vss sky130_fd_pr__res_high_po_0p35 l=330
-xcfs vsink_f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrfs xf sink vss sky130_fd_pr__res_high_po_0p35 l=330
+xcfs sink vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * vcg filter, 0.8 us
 xrfc vcg vcg_f vss sky130_fd_pr__res_high_po_0p35 l=430

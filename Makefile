@@ -28,5 +28,20 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) doc/plots.py
 
+# crossings of the specification's ranges, outside CI; rewrites doc/notes/crossings.md
+CROSSINGS := ss_cold_low_rc ff_hot_high_rc ff_hot_low_supply ss_cold_high_supply ff_cold_low_supply_high_rc
+.PHONY: crossings
+crossings:
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/habfcg_crossings.toml dc startup trim loop_sink loop_level --corner $$corner \
+	    --samples 0 --out build/crossings/$$corner -j $(or $(JOBS),2); \
+	done
+	$(PYTHON) crossings/table.py build/crossings doc/notes/crossings.md
+
 clean:
 	rm -rf build
+
+# the drawn core, build/gds/tia_core.gds; devices come from Magic's generator
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/tia_core.py

@@ -61,14 +61,6 @@ xm1_9 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.23
 xm5 vdd g5 o o sky130_fd_pr__nfet_01v8_lvt w=7 l=0.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ own p-well, Cgs5 21 fF, 1/gm5 1.2k
 xtrim vdd g5 trim2 trim1 trim0 vdd vss trim_array
 
-* estimated wire loads
-cw_in in vss 5f $ estimated wire load
-cw_x x vss 3f $ estimated wire load
-cw_y y vss 3f $ estimated wire load
-cw_o o vss 5f $ estimated wire load, with the p-well junction of xm5
-* The kit's MIM model has no plate parasitic: Cy's bottom plate (met3) sits on yg.
-cw_yg yg vss 12f $ estimated, met3 area and fringe of Cy
-
 * reference current
 xmi icore icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 25 uA at about 0.74 V
 xmn1 pb icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16

@@ -28,19 +28,30 @@ def pick(overshoots, target=TARGET):
     """(code, ok): scan codes upward, keep the last within target, stop at the first above.
 
     overshoots maps code to overshoot, or is a function of the code, so that a tester
-    measures only the codes it needs. Code 0 above target gives (0, False).
+    measures only the codes it needs. Code 0 above target gives (0, False), and so does
+    code 7 kept more than one code step under the target, where the range ran out.
     """
     lookup = overshoots if callable(overshoots) else overshoots.get
+    measured = {}
     kept = None
     for code in CODES:
         value = lookup(code)
         if value is None or not np.isfinite(value):
             raise measure.MeasurementError(f"trim: no overshoot at code {code}")
+        measured[code] = value
         if value > target:
             break
         kept = code
     if kept is None:
         return 0, False
+    top = CODES[-1]
+    if kept == top:
+        # The step is the last one, from code 6 to 7: the steps grow with the code, since
+        # the loop's own overshoot flattens the low codes, so a mean over all codes would
+        # understate it. A flat or falling top step counts as a step of zero.
+        step = max(0.0, measured[top] - measured[top - 1])
+        if target - measured[top] > step:
+            return top, False
     return kept, True
 
 

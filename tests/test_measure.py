@@ -129,8 +129,53 @@ def test_rule_stops_at_first_code_above_target():
     assert trim.pick(overshoots, 0.10) == (0, True)
 
 
-def test_rule_with_every_code_within_target():
-    assert trim.pick({code: 0.01 * code for code in range(8)}, 0.10) == (7, True)
+def test_rule_with_every_code_far_within_target_is_out_of_range():
+    # code 7 at 7 % is 3 points under a 10 % target, three steps of 1 point
+    assert trim.pick({code: 0.01 * code for code in range(8)}, 0.10) == (7, False)
+
+
+def test_rule_keeps_code_7_within_one_step_of_target():
+    overshoots = {0: 0.02, 1: 0.03, 2: 0.04, 3: 0.05, 4: 0.06, 5: 0.07, 6: 0.08, 7: 0.095}
+    assert trim.pick(overshoots, 0.10) == (7, True)
+
+
+# The top step is the one from code 6 to 7. Each case below has a mean step over all
+# codes on the other side of the margin, and the margin lies between half and twice the
+# top step, so a mean, a halved or a doubled step, or a step of the wrong sign all fail.
+
+def test_rule_top_step_larger_than_mean_step():
+    overshoots = {0: 0.010, 1: 0.011, 2: 0.012, 3: 0.013, 4: 0.014, 5: 0.015, 6: 0.040, 7: 0.080}
+    # top step 4 points, margin 3 points, mean step 1 point
+    assert trim.pick(overshoots, 0.11) == (7, True)
+
+
+def test_rule_top_step_smaller_than_mean_step():
+    overshoots = {0: 0.0, 1: 0.02, 2: 0.04, 3: 0.06, 4: 0.08, 5: 0.09, 6: 0.095, 7: 0.097}
+    # top step 0.2 point, margin 1.3 points, mean step 1.4 points
+    assert trim.pick(overshoots, 0.11) == (7, False)
+
+
+def test_rule_margin_between_top_step_and_twice_it():
+    overshoots = {0: 0.0, 1: 0.01, 2: 0.02, 3: 0.03, 4: 0.04, 5: 0.05, 6: 0.06, 7: 0.08}
+    # top step 2 points, margin 3 points
+    assert trim.pick(overshoots, 0.11) == (7, False)
+
+
+def test_rule_falling_top_step_is_out_of_range():
+    overshoots = {0: 0.02, 1: 0.03, 2: 0.04, 3: 0.05, 4: 0.06, 5: 0.07, 6: 0.09, 7: 0.085}
+    assert trim.pick(overshoots, 0.09) == (7, False)
+    assert trim.pick({**overshoots, 6: 0.085, 7: 0.09}, 0.09) == (7, True)
+
+
+def test_rule_out_of_range_measures_every_code():
+    asked = []
+
+    def tester(code):
+        asked.append(code)
+        return 0.01 * code
+
+    assert trim.pick(tester, 0.10) == (7, False)
+    assert asked == list(range(8))
 
 
 def test_rule_measures_no_code_past_the_first_above():

@@ -2,7 +2,9 @@
 
 import os
 import re
+import selectors
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +34,93 @@ def run(deck, minutes=20):
         what = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"{deck.name}: {what}; see {log}")
     return text
+
+
+# an interactive ngspice reports a bad command on its own line and carries on
+SESSION_FAILURES = re.compile(r"no such command available|is not available or has zero length", re.IGNORECASE)
+
+
+class Session:
+    """One ngspice process in pipe mode, kept open so the kit's models load only once.
+
+    command() sends control lines and returns their output, checked as run() checks a
+    log. The whole session's output lands in the deck's .log, also after a failure.
+    """
+
+    MARK = "@@session-done"
+
+    def __init__(self, deck, minutes=20):
+        self.deck = deck
+        self.log = deck.with_suffix(".log")
+        self.minutes = minutes
+        self.deadline = time.monotonic() + minutes * 60
+        self.text = []
+        self.pending = b""
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
+
+    def command(self, *lines):
+        self.count += 1
+        mark = f"{self.MARK}{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {mark}")).encode())
+            self.process.stdin.flush()
+        except OSError as error:
+            self._fail(f"ngspice stopped taking commands ({error})")
+        output = self._read_until(mark)
+        if found := FAILURES.search(output) or SESSION_FAILURES.search(output):
+            self._fail(found.group(0).strip())
+        return output
+
+    def _read_until(self, mark):
+        # Read the pipe's bytes directly: a buffered reader would hold lines that
+        # select() no longer reports, and the wait would hang.
+        stream = self.process.stdout.fileno()
+        lines = []
+        while True:
+            *whole, self.pending = self.pending.split(b"\n")
+            for raw in whole:
+                line = raw.decode(errors="replace")
+                if line.strip() == mark:
+                    self.text += lines
+                    return "".join(lines)
+                lines.append(line + "\n")
+            left = self.deadline - time.monotonic()
+            if left <= 0:
+                self.text += lines
+                self._fail(f"ngspice ran past {self.minutes} minutes")
+            with selectors.DefaultSelector() as selector:
+                selector.register(stream, selectors.EVENT_READ)
+                if not selector.select(timeout=left):
+                    continue
+            data = os.read(stream, 65536)
+            if not data:
+                self.text += lines
+                self._fail(f"ngspice ended with exit code {self.process.wait()}")
+            self.pending += data
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.write_text("".join(self.text))
+
+    def _fail(self, what):
+        self.close()
+        raise SimulationError(f"{self.deck.name}: {what}; see {self.log}")
 
 
 def read_wrdata(path, complex_values=False):

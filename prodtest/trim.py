@@ -18,6 +18,7 @@ STEP_EDGE = 50e-12
 STEP_STOP = 5e-9
 MAX_STEP = 1e-12
 SETTLE_WINDOW = 1e-9
+STEP_OPTIONS = ".options reltol=1e-4 abstol=1e-12 vntol=1e-7"
 STEP_LOW_UA = 0
 STEP_HIGH_UA = 20
 
@@ -61,26 +62,56 @@ def bits(code):
     return (code >> 2) & 1, (code >> 1) & 1, code & 1
 
 
+def step_drive():
+    return f"vdrive drive 0 pwl(0 {STEP_LOW_UA} {STEP_TIME} {STEP_LOW_UA} {STEP_TIME + STEP_EDGE} {STEP_HIGH_UA})"
+
+
+def step_commands(code, folder):
+    """Control lines of one step transient at a code, written to folder/step<code>.txt."""
+    b2, b1, b0 = bits(code)
+    return [
+        f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset",
+        f"tran {MAX_STEP} {STEP_STOP} 0 {MAX_STEP}",
+        f"wrdata {folder}/step{code}.txt v(out)",
+    ]
+
+
+def step_overshoot(folder, code):
+    time, value = spice.read_wrdata(folder / f"step{code}.txt")
+    return measure.overshoot(time, value, STEP_TIME, SETTLE_WINDOW)
+
+
 def step_deck(header, netlist, root, folder):
     """Step transients at every code, at the test supply and temperature."""
-    drive = f"vdrive drive 0 pwl(0 {STEP_LOW_UA} {STEP_TIME} {STEP_LOW_UA} {STEP_TIME + STEP_EDGE} {STEP_HIGH_UA})"
     lines = [
         "* production trim steps",
         ".param b2=1 b1=0 b0=0",
         *spice.front_end(header, netlist, root, [f".temp {TEST_TEMP}", f".param supply={TEST_VDD}"],
-                         "vsupply vdd 0 {supply}", [drive]),
-        ".options reltol=1e-4 abstol=1e-12 vntol=1e-7",
+                         "vsupply vdd 0 {supply}", [step_drive()]),
+        STEP_OPTIONS,
         ".control",
     ]
     for code in CODES:
-        b2, b1, b0 = bits(code)
-        lines += [
-            f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset",
-            f"tran {MAX_STEP} {STEP_STOP} 0 {MAX_STEP}",
-            f"wrdata {folder}/step{code}.txt v(out)",
-        ]
+        lines += step_commands(code, folder)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def session_trim(session, folder, target=TARGET):
+    """The rule on steps run one code at a time in an open session, only as far as it asks.
+
+    The session's circuit is the step deck's, without its control block. Returns
+    (code, ok, overshoots) with the codes that were measured.
+    """
+    overshoots = {}
+
+    def tester(code):
+        session.command(*step_commands(code, folder))
+        overshoots[code] = step_overshoot(folder, code)
+        return overshoots[code]
+
+    code, ok = pick(tester, target)
+    return code, ok, overshoots
 
 
 def production_trim(header, netlist, root, folder, target=TARGET):
@@ -88,9 +119,6 @@ def production_trim(header, netlist, root, folder, target=TARGET):
     deck = folder / "trim_steps.sp"
     deck.write_text(step_deck(header, netlist, root, folder))
     spice.run(deck)
-    overshoots = {}
-    for code in CODES:
-        time, value = spice.read_wrdata(folder / f"step{code}.txt")
-        overshoots[code] = measure.overshoot(time, value, STEP_TIME, SETTLE_WINDOW)
+    overshoots = {code: step_overshoot(folder, code) for code in CODES}
     code, ok = pick(overshoots, target)
     return code, ok, overshoots

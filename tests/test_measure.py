@@ -243,3 +243,44 @@ def test_failed_simulation_raises(tmp_path):
     deck.write_text("* broken\nr1 a 0 1k\nxq a b nosuchcell\n.op\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run(deck)
+
+
+# open ngspice session
+
+def divider_deck(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\n.param top=1k\nv1 a 0 1\nr1 a b {top}\nr2 b 0 1k\n.end\n")
+    return deck
+
+
+def test_session_keeps_the_circuit_across_commands(tmp_path):
+    with spice.Session(divider_deck(tmp_path)) as session:
+        assert "v(b) = 5.0000" in session.command("op", "print v(b)")
+        assert "v(b) = 2.5000" in session.command("alterparam top=3k", "reset", "op", "print v(b)")
+    assert "alterparam top=3k" in (tmp_path / "divider.log").read_text()
+
+
+def test_session_with_a_bad_command_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        with spice.Session(divider_deck(tmp_path)) as session:
+            session.command("op", "nosuchcommand")
+
+
+def test_session_with_a_missing_vector_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        with spice.Session(divider_deck(tmp_path)) as session:
+            session.command("op", "print v(nosuchnode)")
+
+
+def test_session_that_ends_early_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        with spice.Session(divider_deck(tmp_path)) as session:
+            session.command("quit")
+
+
+def test_session_on_a_broken_deck_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nr1 a 0 1k\nxq a b nosuchcell\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        with spice.Session(deck) as session:
+            session.command("op")

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Production trim up to the first code above the target, then .ac at the kept code only, for the mismatch rows."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from prodtest import measure, spice, trim  # noqa: E402
+
+REFERENCE_HZ = 10e6
+AVERAGE_UA = 10
+
+
+def session_deck(header, netlist):
+    """The front end at test conditions while test = 1, at the corner's own supply once test = 0.
+
+    The drive steps 0 to 20 uA while test = 1 and holds 10 uA with ac 1 once test = 0.
+    """
+    edge_start = trim.STEP_TIME
+    edge_stop = trim.STEP_TIME + trim.STEP_EDGE
+    drive = (f"vdrive drive 0 dc {{{AVERAGE_UA}*(1-test)}} ac 1 "
+             f"pwl(0 {{{trim.STEP_LOW_UA}*test}} {edge_start} {{{trim.STEP_LOW_UA}*test}} "
+             f"{edge_stop} {{{trim.STEP_HIGH_UA}*test}})")
+    conditions = [f".temp {trim.TEST_TEMP}", ".param test=1", f".param supply={{test*{trim.TEST_VDD}+(1-test)*vdd}}"]
+    lines = [
+        "* lean production trim and after-trim response",
+        ".param b2=1 b1=0 b0=0",
+        *spice.front_end(header, netlist, ROOT, conditions, "vsupply vdd 0 {supply}", [drive]),
+        trim.STEP_OPTIONS,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    header, netlist, folder = spice.signoff_files()
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    deck = folder / "trim_lean.sp"
+    deck.write_text(session_deck(header, netlist))
+    with spice.Session(deck) as session:
+        code, ok, overshoots = trim.session_trim(session, folder)
+
+        # reset restores the deck's .temp, so the corner's temperature is set after it
+        b2, b1, b0 = trim.bits(code)
+        session.command("alterparam test=0", f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}",
+                        "reset", f"option temp={temperature:g}", "ac dec 100 1meg 30g",
+                        f"wrdata {folder}/ac_kept.txt vm(out)")
+
+    bandwidth, peaking = measure.response(*spice.read_wrdata(folder / "ac_kept.txt"), REFERENCE_HZ)
+    for each, value in overshoots.items():
+        print(f"overshoot_code{each}_pct = {100 * value:.4g}")
+    print(f"trim_code = {code}")
+    print(f"trim_ok = {int(ok)}")
+    print(f"bw_ghz = {bandwidth / 1e9:.5g}")
+    print(f"peaking_db = {peaking:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, spice.SimulationError, KeyError, ValueError) as error:
+        print(f"lean trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -65,15 +65,24 @@ xtrim vdd g5 trim2 trim1 trim0 vdd vss trim_array
 xmi icore icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 25 uA at about 0.74 V
 xmn1 pb icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xmp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ four 2 um units
-xmp1 vg1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 32 uA into M1D
+xmp1 vg1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ about 120 uA into M1D, 1:5
 
 * input level, about 0.3 V from ground
-xm1d_0 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ two M1 fingers, set vg1
+xm1d_0 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ eight M1 fingers set vg1, since two gave 11 mV of mismatch (1 sigma)
 xm1d_1 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xr2c vdd vcg vss sky130_fd_pr__res_high_po_0p69 l=33 $ tracks (vdd - x)/R2
-xrd vcg d2d vss sky130_fd_pr__res_high_po_0p69 l=11 $ drops M2D drain to about x
-xm2d d2d vcg inr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one M2 finger
-xrr inr vss vss sky130_fd_pr__res_high_po_0p69 l=8 $ 4.3k
+xm1d_2 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1d_3 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1d_4 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1d_5 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1d_6 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm1d_7 vg1 vg1 inr vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xr2c vdd vcg vss sky130_fd_pr__res_high_po_2p85 l=34.08 $ about 2 R2 at the width of R2, tracks (vdd - x)/R2
+xrd vcg d2d vss sky130_fd_pr__res_high_po_2p85 l=11.36 $ drops M2D drain to about x
+xm2d_0 d2d vcg inr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four M2 fingers, for matching as M1D
+xm2d_1 d2d vcg inr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2d_2 d2d vcg inr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2d_3 d2d vcg inr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrr inr vss vss sky130_fd_pr__res_high_po_2p85 l=8.26 $ about 1.1k, holds inr at the level of in
 
 * sink gate from x
 * M4 takes its gate from x through a 0.8 us filter, so the sink settles where x

@@ -24,6 +24,12 @@ STEP_HIGH_UA = 20
 
 CODES = range(8)
 
+# Parts trimmed under mismatch spread evenly over the one code step below the peaking of
+# a part trimmed exactly to the target, so their mean plus 3 sigma lies this share of
+# the step's peaking above it: 3/sqrt(12) - 1/2.
+RESIDUAL_SHARE = 3 / 12 ** 0.5 - 0.5
+PEAKING_BUDGET_DB = 1.2
+
 
 def pick(overshoots, target=TARGET):
     """(code, ok): scan codes upward, keep the last within target, stop at the first above.
@@ -122,3 +128,52 @@ def production_trim(header, netlist, root, folder, target=TARGET):
     overshoots = {code: step_overshoot(folder, code) for code in CODES}
     code, ok = pick(overshoots, target)
     return code, ok, overshoots
+
+
+def _bracket_checked(overshoots, peakings):
+    try:
+        rise = [float(overshoots[code]) for code in CODES]
+        peak = [float(peakings[code]) for code in CODES]
+    except (KeyError, TypeError, ValueError) as error:
+        raise measure.MeasurementError(f"target: need overshoot and peaking at codes 0 to 7 ({error})") from error
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(peak))):
+        raise measure.MeasurementError("target: an overshoot or peaking is not finite")
+    if np.any(np.diff(rise) <= 0):
+        raise measure.MeasurementError("target: the overshoot must rise with the code")
+    return rise, peak
+
+
+def peaking_at(target, overshoots, peakings):
+    """(top, step): peaking of a part trimmed exactly to target, and the peaking step there.
+
+    top interpolates peaking against overshoot between the kept code and the next one,
+    and step is the peaking between those two codes.
+    """
+    rise, peak = _bracket_checked(overshoots, peakings)
+    if not rise[0] <= target < rise[-1]:
+        raise measure.MeasurementError(f"target: {target} lies outside the overshoots of codes 0 to 7")
+    code = max(each for each in CODES if rise[each] <= target)
+    share = (target - rise[code]) / (rise[code + 1] - rise[code])
+    step = peak[code + 1] - peak[code]
+    return peak[code] + share * step, step
+
+
+def highest_target(overshoots, peakings, budget=PEAKING_BUDGET_DB):
+    """Highest target whose top plus RESIDUAL_SHARE of its step stays within budget.
+
+    The figure rises within each pair of codes and can jump where the step grows, so the
+    first target at which it reaches the budget is returned. Where it never does, the
+    overshoot of code 7 is returned, which bounds the answer from below.
+    """
+    rise, peak = _bracket_checked(overshoots, peakings)
+    for code in CODES[:-1]:
+        step = peak[code + 1] - peak[code]
+        start = peak[code] + RESIDUAL_SHARE * step
+        if start > budget:
+            return rise[code]
+        slope = step / (rise[code + 1] - rise[code])
+        if slope > 0:
+            crossing = rise[code] + (budget - start) / slope
+            if crossing < rise[code + 1]:
+                return crossing
+    return rise[-1]

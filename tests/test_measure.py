@@ -193,6 +193,66 @@ def test_trim_pin_bits():
     assert [trim.bits(code) for code in (0, 1, 4, 6, 7)] == [(0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 1, 0), (1, 1, 1)]
 
 
+# overshoot target from the peaking at every code
+
+LINEAR_RISE = {code: 0.02 * code for code in range(8)}
+GROWING_PEAKING = dict(enumerate([0.0, 0.1, 0.3, 0.6, 1.0, 1.5, 2.1, 2.8]))
+
+
+def test_residual_share_of_an_even_spread_over_one_step():
+    top, step = 1.0, 0.4
+    spread = np.linspace(top - step, top, 100001)
+    assert trim.RESIDUAL_SHARE == pytest.approx(0.366, abs=0.001)
+    assert spread.mean() + 3 * spread.std() == pytest.approx(top + trim.RESIDUAL_SHARE * step, abs=1e-4)
+
+
+def test_peaking_interpolated_at_the_target():
+    top, step = trim.peaking_at(0.07, LINEAR_RISE, GROWING_PEAKING)
+    assert top == pytest.approx(0.8)
+    assert step == pytest.approx(0.4)
+    assert trim.peaking_at(0.06, LINEAR_RISE, GROWING_PEAKING) == pytest.approx((0.6, 0.4))
+
+
+def test_highest_target_of_growing_peaking():
+    expected = 0.08 + (0.2 - trim.RESIDUAL_SHARE * 0.5) / 25
+    target = trim.highest_target(LINEAR_RISE, GROWING_PEAKING, 1.2)
+    assert target == pytest.approx(expected, rel=1e-9)
+    top, step = trim.peaking_at(target, LINEAR_RISE, GROWING_PEAKING)
+    assert top + trim.RESIDUAL_SHARE * step == pytest.approx(1.2)
+
+
+def test_highest_target_where_the_step_jumps():
+    peakings = dict(enumerate([0.0, 0.1, 0.2, 0.3, 0.4, 1.0, 1.6, 2.2]))
+    # the figure is 0.36 just below code 4 and 0.62 at code 4
+    assert trim.highest_target(LINEAR_RISE, peakings, 0.5) == pytest.approx(0.08)
+
+
+def test_highest_target_takes_the_first_crossing_in_either_order():
+    early = dict(enumerate([0.0, 0.6, 1.4, 0.2, 0.3, 0.4, 0.5, 0.6]))
+    late = dict(enumerate([0.0, 0.05, 0.1, 0.15, 0.2, 0.6, 1.4, 2.2]))
+    # early crosses within codes 1 to 2, late within codes 5 to 6
+    assert trim.highest_target(LINEAR_RISE, early, 1.0) == pytest.approx(0.02 + (1.0 - 0.6 - trim.RESIDUAL_SHARE * 0.8) / 40)
+    assert trim.highest_target(LINEAR_RISE, late, 1.0) == pytest.approx(0.10 + (1.0 - 0.6 - trim.RESIDUAL_SHARE * 0.8) / 40)
+
+
+def test_highest_target_never_reached_is_code_7():
+    flat = {code: 0.01 * code for code in range(8)}
+    assert trim.highest_target(LINEAR_RISE, flat, 1.2) == pytest.approx(0.14)
+
+
+def test_target_with_garbled_tables_fails():
+    with pytest.raises(MeasurementError):
+        trim.highest_target({0: 0.01, 1: 0.02}, GROWING_PEAKING)
+    with pytest.raises(MeasurementError):
+        trim.highest_target({**LINEAR_RISE, 3: math.nan}, GROWING_PEAKING)
+    with pytest.raises(MeasurementError):
+        trim.highest_target({**LINEAR_RISE, 5: 0.07}, GROWING_PEAKING)
+    with pytest.raises(MeasurementError):
+        trim.peaking_at(0.15, LINEAR_RISE, GROWING_PEAKING)
+    with pytest.raises(MeasurementError):
+        trim.peaking_at(-0.01, LINEAR_RISE, GROWING_PEAKING)
+
+
 # missing or garbled input
 
 def test_rule_with_a_missing_code_fails():

@@ -4,10 +4,12 @@ import numpy as np
 
 from . import measure, spice
 
-# Overshoot target of the trim rule, as a fraction. Set from the trim bench at tt, which
-# prints overshoot and .ac peaking at every code: the kept code has at most 1.0 dB of
-# peaking (README, section Production trim, gives the run behind it).
-TARGET = 0.13
+# Overshoot target of the trim rule, as a fraction. The trim bench prints target_limit_pct
+# at every corner, the highest target whose top plus RESIDUAL_SHARE of a step stays within
+# PEAKING_BUDGET_DB, and the target sits just under the lowest of the five (ff_cold). It
+# was set with 20 fF more at o than the schematic carries, so it must be set again on the
+# extracted core.
+TARGET = 0.10
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8

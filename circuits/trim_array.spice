@@ -15,7 +15,10 @@ xs1 n1 trim1 n2 vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=3 ad=2.03 as=2.03 p
 xr2_0 n2 r2_1 vss sky130_fd_pr__res_high_po_2p85 l=1.65
 xr2_1 r2_1 r2_2 vss sky130_fd_pr__res_high_po_2p85 l=1.65
 xr2_2 r2_2 r2_3 vss sky130_fd_pr__res_high_po_2p85 l=1.65
-xr2_3 r2_3 lo vss sky130_fd_pr__res_high_po_2p85 l=1.65
-xs2 n2 trim2 lo vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 nf=3 ad=1.015 as=1.015 pd=8.16 ps=8.16 $ quarter of xs0
+xr2_3 r2_3 n3 vss sky130_fd_pr__res_high_po_2p85 l=1.65
+xs2 n2 trim2 n3 vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 nf=3 ad=1.015 as=1.015 pd=8.16 ps=8.16 $ quarter of xs0
+
+* fixed part, at the M5 gate end below the smallest switch
+xrf n3 lo vss sky130_fd_pr__res_high_po_2p85 l=2.8 $ 460 ohm, centres the range on 20 fF more at o
 
 .ends trim_array

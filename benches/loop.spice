@@ -16,8 +16,9 @@ rtrim0 trimdrive0 trim0 1k
 * Voltage injection: v(yc) - v(y) = 1.
 xpda vdd 0 ina photodiode_dc
 xcorea vdd 0 ina oa ya yca sinka sinka trim2 trim1 trim0 icorea tia_core
+cwellm5a oa vdd 13.6f $ M5's well junction, as in the top level
 xbiasa vdd 0 icorea ibufa bias
-xbuffera vdd 0 oa outa ibufa buffer
+xbuffera vdd 0 oa outa ibufa levela levela buffer
 xloada outa 0 la_input
 vprobea yca ya dc 0 ac 1
 iprobea 0 yca dc 0
@@ -25,8 +26,9 @@ iprobea 0 yca dc 0
 * Current injection into the joined node
 xpdb vdd 0 inb photodiode_dc
 xcoreb vdd 0 inb ob yb ycb sinkb sinkb trim2 trim1 trim0 icoreb tia_core
+cwellm5b ob vdd 13.6f $ M5's well junction, as in the top level
 xbiasb vdd 0 icoreb ibufb bias
-xbufferb vdd 0 ob outb ibufb buffer
+xbufferb vdd 0 ob outb ibufb levelb levelb buffer
 xloadb outb 0 la_input
 vprobeb ycb yb dc 0
 iprobeb 0 ycb dc 0 ac 1

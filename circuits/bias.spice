@@ -17,7 +17,7 @@ xmp1 p1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 nf=12 ad=34.8 as=34.
 xmp2 p2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96 $ same as xmp1
 xmpc1 ncas pcas p1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ wide for low vdsat
 xmpc2 pgate pcas p2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ same as xmpc1
-xrp pgate pcas vss sky130_fd_pr__res_high_po_0p35 l=11 $ about 0.25 V cascode offset
+xrp pgate pcas vss sky130_fd_pr__res_high_po_0p35 l=7 $ about 0.16 V cascode offset
 
 * Reference outputs
 xmp3 p3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96 $ 1:1 copy

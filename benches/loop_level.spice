@@ -1,0 +1,56 @@
+* habfcg buffer level loop stability, Middlebrook's probe between level and level_gate
+
+.include photodiode.spice
+
+vsupply vdd 0 {vdd}
+
+* The level loop sits behind the coupling capacitor, so the core is left whole at code 4.
+rtrim2 vdd trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+* Two copies, one for each injection, so one .ac gives both.
+* Voltage injection: v(level_gatea) - v(levela) = 1
+xpda vdd 0 ina photodiode_dc
+xcorea vdd 0 ina oa ya ya sinka sinka trim2 trim1 trim0 icorea tia_core
+cwellm5a oa vdd 13.6f $ M5's well junction, as in the top level
+xbiasa vdd 0 icorea ibufa bias
+xbuffera vdd 0 oa outa ibufa levela level_gatea buffer
+xloada outa 0 la_input
+vprobea level_gatea levela dc 0 ac 1
+iprobea 0 level_gatea dc 0
+
+* Current injection into the joined node
+xpdb vdd 0 inb photodiode_dc
+xcoreb vdd 0 inb ob yb yb sinkb sinkb trim2 trim1 trim0 icoreb tia_core
+cwellm5b ob vdd 13.6f $ M5's well junction, as in the top level
+xbiasb vdd 0 icoreb ibufb bias
+xbufferb vdd 0 ob outb ibufb levelb level_gateb buffer
+xloadb outb 0 la_input
+vprobeb level_gateb levelb dc 0
+iprobeb 0 level_gateb dc 0 ac 1
+
+.control
+ac dec 50 10 1g
+* T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tv = -v(levela) / v(level_gatea)
+let ti = i(vprobeb) / (1 - i(vprobeb))
+let loopgain = (tv * ti - 1) / (tv + ti + 2)
+let loopmag = mag(loopgain)
+let loopphase = cph(loopgain) * 180 / pi
+if vecmax(loopmag) < 1
+  let pm_deg = 180
+  let crossing_khz = 0
+else
+  meas ac crossing when loopmag=1 fall=last
+  meas ac phase_at_crossing find loopphase at=crossing
+  let pm_deg = 180 + phase_at_crossing
+  let crossing_khz = crossing / 1e3
+end
+let loop_gain_db = 20 * log10(vecmax(loopmag))
+print loop_gain_db
+print crossing_khz
+print pm_deg
+.endc
+
+.end

@@ -1,12 +1,15 @@
 # habfcg: simulation and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/habfcg.toml
+# every configuration in signoff/, the drawn core first
+CONFIGS := signoff/tia_core.toml $(filter-out signoff/tia_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check test pending signoff sim plots clean
 
-check: test pending signoff
+check: test layout pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -16,7 +19,7 @@ pending:
 	@cat signoff/pending
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # whole circuit at tt from power-up: kept code, output level and eye
 sim:
@@ -27,6 +30,8 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) layout/tia_core.py
+	$(PYTHON_EXE) layout/plot.py
 
 # crossings of the specification's ranges, outside CI; rewrites doc/notes/crossings.md
 CROSSINGS := ss_cold_low_rc ff_hot_high_rc ff_hot_low_supply ss_cold_high_supply ff_cold_low_supply_high_rc

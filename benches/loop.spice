@@ -1,5 +1,6 @@
 * habfcg feedforward loop stability, Tian's probe between y and yc, every trim code
 
+.include ../circuits/habfcg.spice
 .include photodiode.spice
 
 vsupply vdd 0 {vdd}
@@ -16,7 +17,7 @@ rtrim0 trimdrive0 trim0 1k
 * Voltage injection: v(yc) - v(y) = 1.
 xpda vdd 0 ina photodiode_dc
 xcorea vdd 0 ina oa ya yca sinka sinka trim2 trim1 trim0 icorea tia_core
-cwellm5a oa vdd 13.6f $ M5's well junction, as in the top level
+xwella oa vdd well_m5
 xbiasa vdd 0 icorea ibufa bias
 xbuffera vdd 0 oa outa ibufa levela levela buffer
 xloada outa 0 la_input
@@ -26,7 +27,7 @@ iprobea 0 yca dc 0
 * Current injection into the joined node
 xpdb vdd 0 inb photodiode_dc
 xcoreb vdd 0 inb ob yb ycb sinkb sinkb trim2 trim1 trim0 icoreb tia_core
-cwellm5b ob vdd 13.6f $ M5's well junction, as in the top level
+xwellb ob vdd well_m5
 xbiasb vdd 0 icoreb ibufb bias
 xbufferb vdd 0 ob outb ibufb levelb levelb buffer
 xloadb outb 0 la_input

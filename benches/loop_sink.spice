@@ -1,5 +1,6 @@
 * habfcg sink loop stability, Middlebrook's probe between sink and sinkg
 
+.include ../circuits/habfcg.spice
 .include photodiode.spice
 
 vsupply vdd 0 {vdd}
@@ -13,7 +14,7 @@ rtrim0 0 trim0 1k
 * Voltage injection: v(sinkga) - v(sinka) = 1
 xpda vdd 0 ina photodiode_dc
 xcorea vdd 0 ina oa ya ya sinka sinkga trim2 trim1 trim0 icorea tia_core
-cwellm5a oa vdd 13.6f $ M5's well junction, as in the top level
+xwella oa vdd well_m5
 xbiasa vdd 0 icorea ibufa bias
 xbuffera vdd 0 oa outa ibufa levela levela buffer
 xloada outa 0 la_input
@@ -23,7 +24,7 @@ iprobea 0 sinkga dc 0
 * Current injection into the joined node
 xpdb vdd 0 inb photodiode_dc
 xcoreb vdd 0 inb ob yb yb sinkb sinkgb trim2 trim1 trim0 icoreb tia_core
-cwellm5b ob vdd 13.6f $ M5's well junction, as in the top level
+xwellb ob vdd well_m5
 xbiasb vdd 0 icoreb ibufb bias
 xbufferb vdd 0 ob outb ibufb levelb levelb buffer
 xloadb outb 0 la_input

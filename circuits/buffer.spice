@@ -47,6 +47,8 @@ xmsf vdd gate out out sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=10 ad=4.35 as=5
 xmsk out nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 1:10 of xmn2, high vov for low noise
 * The kit's pw2dn element stalls transients (see the top level), so the follower's
 * well junction stands as its figure at out's level at tt.
-cwell out vdd 28f $ follower's p-well, 69.5 um^2 and 33.5 um of edge inside its n-well ring
+* The follower's p-well junction is the kit's pw2dn figure at out's level at tt, scaled by the
+* kit's process factor, because the kit's element stalls transients.
+cwell out vdd {28.0f * sw_func_pw_dnw_cj} $ follower's p-well, 69.5 um^2 and 33.5 um of edge inside its n-well ring
 
 .ends buffer

@@ -3,11 +3,17 @@
 .subckt habfcg vdd vss in out trim2 trim1 trim0
 * y meets yc, sink meets sinkg and level meets level_gate here: the loop benches open them
 xcore vdd vss in o y y sink sink trim2 trim1 trim0 icore tia_core
-* M5's p-well junction to its deep n-well, kept outside the drawn core because the
-* extraction puts only a third of it on o. It stands as the kit's pw2dn figure at o's
-* level at tt (well junction bench) because the kit's element itself carries a
-* series resistance of about 1e-11 ohm in ngspice and stalls the trim steps.
-cwellm5 o vdd 13.6f $ sized from M5's drawn well, 24 um^2 and 22 um of edge
+xwell o vdd well_m5
 xbias vdd vss icore ibuf bias
 xbuffer vdd vss o out ibuf level level buffer
+.ends
+
+* M5's p-well to its deep n-well, outside the drawn core
+* Magic extracts only a third of this junction, so it is added here at the kit's pw2dn
+* figure: 14.2 fF at o's level at tt for the drawn well of 24.58 um^2 and 23.42 um (well
+* junction bench), scaled by the kit's own process factor for that junction. The kit's
+* element itself stalls transients (its 900e-12 ohm series resistance is divided by the
+* area), so a capacitor stands for it.
+.subckt well_m5 o vdd
+cwell o vdd {14.2f * sw_func_pw_dnw_cj}
 .ends

@@ -238,3 +238,138 @@ it by hand. Its findings and what was done with each:
      - low
      - The rule is held at nominal. Noise and settling are checked at the corners instead.
      - rows noise, noise_mismatch, startup, function_settled
+
+Review of the first circuit
+---------------------------
+
+A reviewer who had no part in the design read the netlists and benches of the first circuit,
+simulated it at the five corners and at three crossings, and added parts of the layout's
+load at o by hand. Independent AC and noise decks, written apart from the project's benches,
+reproduced the tt figures (58.66 dBOhm, 3.91 GHz, 0.68 dB, 0.586 uA). Five crossing runs on
+the schematic met every row, and ss at -40 C and 1.98 V gave the highest peaking after trim
+(1.04 dB, 1.57 dB untrimmed). The faults it could show:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 28
+     - The trim has no room for the layout's load at o. With 20 fF added at o, the overshoot
+       of code 3 at test conditions falls from 12.4 to 3.9 % (ss) and from 10.8 to 3.8 %
+       (ff), about 2.5 code steps, and code 7 is kept. With 30 fF every code stays under the
+       13 % target and the trim controls nothing.
+     - medium
+     - The trim is centred on the extracted core, with M5's well junction in place. The
+       fixed part of the string (xrf, at the M5 gate end) is sized so that the tt target
+       falls between codes 3 and 4.
+     - trim bench on the extracted core at five corners; the run with 20 fF more at o is
+       kept in the notes (trim room at o)
+   * - 29
+     - The rule reports success when it runs out of range at the top. With 30 fF at o it
+       printed trim_code = 7 and trim_ok = 1 while code 7 was still 4.4 points under the
+       target.
+     - medium
+     - trim_ok = 0 also when code 7 is kept and its overshoot lies more than one code step
+       under the target.
+     - unit cases of the trim rule
+   * - 30
+     - Mismatch is the variation that the trim corrects, and no row held it. At ff_cold over
+       30 samples the overshoot of code 3 spans 4.1 to 15.8 % (sigma 2.1 points), the kept
+       code 2 to 7, and peaking after trim 0.79 to 1.23 dB (about 1.42 dB at 3 sigma). Held
+       at code 4 the samples reach 2.39 dB.
+     - medium
+     - Project rows at 3 sigma of 30 samples on peaking and bandwidth after trim, and the
+       device group that dominates the spread is reduced at its cause.
+     - rows peaking_mismatch and bandwidth_mismatch at ff_cold and ss_hot; the replicas of
+       M1 and M2 that set most of the spread were made four times larger
+   * - 31
+     - The buffer's level-loop pull-up xmp2 leaves saturation at ss, -40 C, low R and C
+       (vds 0.121 V against vdsat 0.157 V), and the level loop's gain falls from about 21
+       to 5.7.
+     - low
+     - xmp2 and xmp0 are resized together for a lower vdsat.
+     - dc and loop_level at the crossing ss_cold_low_rc (make crossings); row
+       level_loop_stability
+   * - 32
+     - The bias PMOS cascode xmpc2 is in triode at ff_hot (vds 0.138 V against vdsat
+       0.163 V), while the design note said the headroom had been fixed.
+     - low
+     - xrp is shortened from 11 to 7 um (about 0.16 V of cascode offset), which leaves xmpc2
+       vds 0.227 V against vdsat 0.155 V at ff_hot. The design note is corrected.
+     - dc operating points at the five corners and the crossings, recorded in the note on
+       the bias cascodes
+   * - 33
+     - The start-up row's conducting point comes from a second copy of the same circuit on a
+       steady supply. If the start-up fails, that copy may also sit at zero current, and the
+       ratio reads 1.0 with both copies dead.
+     - medium
+     - A planted fault ties the kick device's gate to its source. startup_current catches
+       it at 9 of the 10 corner and ramp points (leakage starts the circuit at ff_hot on the
+       100 us ramp), and the steady copy stayed at its conducting point, so no lower bound
+       on the reference was added.
+     - fault fault_circuit; rows startup and startup_current
+
+Review of the plan after the first circuit
+------------------------------------------
+
+One reader who had no part in the plan read the requirements and the whole plan with its
+section on the work after the first circuit, and worked cases through it by hand on the
+stored tt step records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 34
+     - Cutting mismatch alone cannot bring peaking after trim to 1.2 dB at 3 sigma. The trim
+       spreads parts evenly over the one code step below the peaking of a part trimmed
+       exactly to the target. At ff_cold that top is about 1.26 dB and a step 0.46 dB, so
+       the mean plus 3 sigma is the top plus 0.37 of a step (1.43 dB), whatever the spread.
+     - high
+     - The target is set so that the top plus 0.37 of a step stays at or below 1.2 dB at
+       every corner, and the unit resistor is centred on it.
+     - row peaking_mismatch; the trim bench prints the top, the step and the highest
+       target that meets 1.2 dB (target_limit_pct) at every corner
+   * - 35
+     - The test path's pole sits at the core's own bandwidth. 50 Ohm into 1 pF is 3.2 GHz
+       and 25 Ohm is 6.4 GHz. Through them code 3 reads 6.0 or 10.1 % instead of 11.9 %,
+       and a 1.3 pF tester keeps code 4 where 1.0 pF keeps 3.
+     - high
+     - Not built yet. The code read through the path must equal the code read at out at
+       every corner with the tester at 0.7, 1.0 and 1.3 pF, within 10 mW in test mode.
+     - pending item test_observation
+   * - 36
+     - M5's p-well to deep n-well junction is missing from the extracted o. Magic puts
+       0.12 fF/um^2 of area on it, while the kit's pw2dn model has 0.38 fF/um^2 and
+       0.37 fF/um of sidewall, about 14 fF against 3 fF (two codes) for M5's well.
+     - high
+     - M5's junction, sized from the drawn well at the kit's pw2dn figure, sits at o in the
+       top level outside the drawn cell, and the follower's replaces its estimate at out.
+       Both are capacitors scaled by the kit's process factor for that junction, because the
+       kit's element stalls transients (note on the well junction's series resistance).
+     - well junction bench (the kit's element alone in .ac); every row on the extracted
+       core
+   * - 37
+     - Two codes of room at both ends is out of reach with three bits. A spread of about one
+       code (sigma) puts 3 sigma parts at codes 0.5 to 6.5 around a centre of 3.5.
+     - medium
+     - The goal is that no 3 sigma part clips: the kept code stays within 0.5 to 6.5 at
+       3 sigma at every mismatch corner, and the mismatch is reduced at its cause until it
+       does.
+     - row trim_code_mismatch
+   * - 38
+     - CI passes 60 CPU minutes with the trim mismatch rows run on the full trim bench.
+     - medium
+     - A lean trim bench for the mismatch rows steps only up to the first code above the
+       target and runs .ac only at the kept code, without .noise.
+     - bench trim_lean; CI CPU minutes in the README

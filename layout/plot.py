@@ -32,14 +32,16 @@ BLOCKS = {
     "nfet_01v8_lvt_w4p0": "M6",
     "res_high_po_1p41": "R3",
     "res_high_po_2p85_l17": "R2",
-    "res_high_po_2p85_l1p65": "trim",
+    "res_high_po_2p85_l34p08": "replica",
+    "res_high_po_2p85_l11p36": "replica",
+    "res_high_po_2p85_l8p26": "replica",
+    "res_high_po_2p85": "trim",
     "pfet_01v8_w": "switches",
     "cap_mim_m3_1_w22": "Cy",
     "cap_mim_m3_1_w32": "filter",
     "res_high_po_0p35_l21p5_nx20": "Ry",
     "nfet_01v8_w4p0": "mirror",
     "pfet_01v8_lvt": "mirror",
-    "res_high_po_0p69": "replica",
 }
 
 

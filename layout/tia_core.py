@@ -20,19 +20,22 @@ L_M5 = 0.6
 W_MI = 4.0            # per finger
 NF_MI = 2
 L_MIRROR = 1.0
-W_MP = 2.0            # per finger, mp0 nf 4 and mp1 nf 5
+W_MP = 2.0            # per finger, mp0 nf 4 and mp1 nf 20
 NF_MP0 = 4
-NF_MP1 = 5
+NF_MP1 = 20
 W_SWITCH = 3.5        # per finger of xs0 and xs1
 W_SWITCH2 = 1.75      # per finger of xs2
 NF_SWITCH0 = 6
 NF_SWITCH = 3
 L_R2 = 17.0
 L_R3 = 3.1
-L_R2C = 33.0
-L_RD = 11.0
-L_RR = 8.0
+L_R2C = 34.08
+L_RD = 11.36
+L_RR = 8.26
 L_TRIM_UNIT = 1.65
+L_TRIM_FIXED = 2.8     # centres the trim on the extracted core, 0.6 to 6 um
+REPLICA_M1 = 8        # replica fingers in the middle of the M1 and M2 rows
+REPLICA_M2 = 4
 SIDE_CY = 22.0
 SIDE_CF = 32.0
 
@@ -198,7 +201,7 @@ class Placed:
 def reach(d, box, y, width=0.23):
     """Runs met1 from a pad or stripe to a met2 track at y and drops a via there. A via already
     on the track within 0.5 um is joined on met1 instead of getting a second cut."""
-    x = box.center().x
+    x, y = grid(box.center().x), grid(y)
     if y > box.top:
         d.box("met1", x - width / 2, box.top - 0.05, x + width / 2, y + 0.16)
     elif y < box.bottom:
@@ -302,7 +305,8 @@ def tie_source(d, placed, stripes):
 
 
 def stripe_via(d, stripe, y):
-    x = stripe.center().x
+    # snap first: a centre between grid points would round the cut and its pads apart
+    x, y = grid(stripe.center().x), grid(y)
     d.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     d.square("via1", x, y, 0.15)
     d.box("met2", x - 0.16, y - 0.15, x + 0.16, y + 0.15)
@@ -401,17 +405,19 @@ def main():
     above1 = channel(m2.ring.top + 0.5, [("in", 0), ("x", TRACK), ("inr", TRACK),
                                          ("d2d", TRACK_BIAS), ("sinkg", TRACK_BIAS)])
     finger = ("in", "vcg_f", "x")
-    members = [None] + [finger] * 5 + [("inr", "vcg", "d2d")] + [finger] * 5 + [None]
-    row1 = mos_row(d, m2, 2 * pitch, 0, False, members, above1, below1, pitch)
+    members = [None] + [finger] * 5 + [("inr", "vcg", "d2d")] * REPLICA_M2 + [finger] * 5 + [None]
+    row1 = mos_row(d, m2, pitch, 0, False, members, above1, below1, pitch)
 
     # M3 and M4 row, common centroid. It shares its columns with the M1 row above, so in
     # every column the track reached from below must lie under the one reached from above.
+    # Only M4 gates (sinkg, the top track) may sit over the M2 replica, because a gate
+    # dropping to x there crosses the replica's reach to inr and d2d.
     y2 = above1["sinkg"] + 0.5 - m3.ring.bottom
     above2 = channel(y2 + m3.ring.top + 0.5, [("vss", 0), ("y", TRACK), ("in", TRACK),
                                               ("inr", TRACK), ("vg1", TRACK_BIAS), ("o", TRACK)])
     cs = ("vss", "x", "y")
     sink = ("vss", "sinkg", "in")
-    half = [sink, sink, cs, sink, cs, sink, cs, sink]
+    half = [sink, cs, sink, cs, sink, cs, sink, sink]
     members = [None] + half + half[::-1] + [None]
     row2 = mos_row(d, m3, 0, y2, False, members, above2, above1, pitch)
 
@@ -419,8 +425,8 @@ def main():
     y3 = above2["o"] + 0.5 + m1.ring.top
     above3 = {"yg": y3 - m1.ring.bottom + 0.5}
     finger = ("in", "yg", "o")
-    members = [None] + [finger] * 5 + [("inr", None, "vg1")] * 2 + [finger] * 5 + [None]
-    row3 = mos_row(d, m1, 2 * pitch, y3, True, members, above2, above3, pitch)
+    members = [None] + [finger] * 5 + [("inr", None, "vg1")] * REPLICA_M1 + [finger] * 5 + [None]
+    row3 = mos_row(d, m1, -pitch, y3, True, members, above2, above3, pitch)
 
     # ring of row 2 to vss at both dummies
     for dummy in (row2[0], row2[-1]):
@@ -439,7 +445,7 @@ def main():
     stack(d, x_d2d, above1["d2d"], "met2", "met3")
 
     # the two in tracks join on met3 at the left end of the rows
-    x_in = drain_x(row2[2])
+    x_in = drain_x(row2[1])
     for y in (above1["in"], above2["in"]):
         stack(d, x_in, y, "met2", "met3")
     vertical("met3", x_in, above1["in"], above2["in"])
@@ -476,21 +482,21 @@ def main():
     d.label("met4", "sink", cfs.plate.center().x, cfs.plate.center().y)
 
     # replica chain of R2 below the left end: rd from vcg to d2d, r2c from vdd to vcg
-    rd = d.device("res_high_po_0p69", l=L_RD, nx=1)
+    rd = d.device("res_high_po_2p85", l=L_RD, nx=1)
     rd = rd.place(x_d2d - 0.2 - rd.ring.right, below1["vcg"] - rd.top_pads[0].center().y)
     x_rd = rd.top_pads[0].center().x
     stripe_via(d, rd.top_pads[0], below1["vcg"])
     y_rd = rd.bottom_pads[0].center().y
     d.wire("met3", [(x_d2d, above1["d2d"]), (x_d2d, y_rd), (x_rd, y_rd)], 0.4)
     stack(d, x_rd, y_rd, "met1", "met3")
-    r2c = d.device("res_high_po_0p69", l=L_R2C, nx=1)
+    r2c = d.device("res_high_po_2p85", l=L_R2C, nx=1)
     r2c = r2c.place(rd.ring.left - 0.8 - r2c.ring.right, below1["vcg"] - r2c.top_pads[0].center().y)
     x_r2c = r2c.top_pads[0].center().x
     stripe_via(d, r2c.top_pads[0], below1["vcg"])
     y_r2c = r2c.bottom_pads[0].center().y
     stack(d, x_r2c, y_r2c, "met1", "met4")
     y_inr = below1["vcg"] - TRACK_BIAS
-    rr = d.device("res_high_po_0p69", l=L_RR, nx=1)
+    rr = d.device("res_high_po_2p85", l=L_RR, nx=1)
     rr = rr.place(r2c.ring.left - 0.8 - rr.ring.right, y_inr - rr.top_pads[0].center().y)
     x_rr = rr.top_pads[0].center().x
     stripe_via(d, rr.top_pads[0], y_inr)
@@ -567,19 +573,27 @@ def main():
     stack(d, drain_x(m5), y_drain5, "met1", "met4")
     stack(d, tap.center().x, tap.top, "li1", "met4")
 
-    # trim array beside M5: unit resistors side by side, lo next to M5, hi at the far end
+    # trim array beside M5: the fixed resistor next to M5, then the units side by side up to hi
+    fixed = d.device("res_high_po_2p85", l=L_TRIM_FIXED, nx=1)
     units = d.device("res_high_po_2p85", l=L_TRIM_UNIT, nx=7)
-    units = units.place(max(well.right + 0.6, r3.ring.right + 0.6) - units.ring.left, well.bottom + 1.5)
-    hi, lo = resistor_chain(d, units, first_top=True, reverse=True)
+    # top heads level, so n3 joins straight across whatever length the fixed part has
+    y_top = well.bottom + 1.5 + units.bbox.bottom + max(
+        device.top_pads[0].center().y - device.bbox.bottom for device in (fixed, units))
+    fixed = fixed.place(max(well.right + 0.6, r3.ring.right + 0.6) - fixed.ring.left,
+                        y_top - fixed.top_pads[0].center().y)
+    units = units.place(fixed.ring.right + 0.7 - units.ring.left, y_top - units.top_pads[0].center().y)
+    hi, n3 = resistor_chain(d, units, first_top=True, reverse=True)
+    fixed_n3, lo = fixed.top_pads[0], fixed.bottom_pads[0]
+    d.box("met1", fixed_n3.left, n3.center().y - 0.15, n3.right, n3.center().y + 0.15)
     tops = sorted(units.top_pads, key=lambda b: b.left)
     node_n2 = (tops[3].center().x, tops[3].center().y)
     node_n1 = (tops[5].center().x, tops[5].center().y)
     gate5 = m5.top_pads[0]
     y_g5 = gate5.top + 0.5
     reach(d, gate5, y_g5)
-    x_lo = lo.left + 0.6
+    x_lo = lo.center().x
     d.wire("met2", [(gate5.center().x, y_g5), (x_lo, y_g5), (x_lo, lo.center().y)], 0.3)
-    stripe_via(d, db.DBox(x_lo - 0.1, lo.bottom, x_lo + 0.1, lo.top), lo.center().y)
+    stripe_via(d, lo, lo.center().y)
     x_hi = hi.right + 0.9
     stripe_via(d, hi, hi.center().y)
     d.wire("met2", [(hi.center().x, hi.center().y), (x_hi, hi.center().y)], 0.3)
@@ -591,9 +605,9 @@ def main():
     small = d.device("pfet_01v8", w=W_SWITCH2, l=L_SHORT, nf=NF_SWITCH)
     middle = d.device("pfet_01v8", w=W_SWITCH, l=L_SHORT, nf=NF_SWITCH)
     large = d.device("pfet_01v8", w=W_SWITCH, l=L_SHORT, nf=NF_SWITCH0)
-    x_small = max(well.right + 4.5 + 0.4, lo.right + 1.2) - small.bbox.left
+    x_small = max(well.right + 4.5 + 0.4, n3.right + 1.2) - small.bbox.left
     switches = [
-        (small, x_small, "trim2", (lo.right - 0.6, lo.center().y), node_n2),
+        (small, x_small, "trim2", (n3.right - 0.6, n3.center().y), node_n2),
         (middle, tops[3].left - 1.2 - middle.ring.left, "trim1", node_n2, node_n1),
         (large, tops[5].left - 0.6 - large.ring.left, "trim0", node_n1, None),
     ]
@@ -613,7 +627,7 @@ def main():
         else:
             d.wire("met2", [(drains[0], yd), (xd, yd), (xd, join_y), (drain_to[0], join_y), drain_to], 0.3)
         if source_to is not node_n1 and source_to is not node_n2:
-            stripe_via(d, db.DBox(source_to[0] - 0.1, lo.bottom, source_to[0] + 0.1, lo.top), source_to[1])
+            stripe_via(d, db.DBox(source_to[0] - 0.1, n3.bottom, source_to[0] + 0.1, n3.top), source_to[1])
         gx = strap.left - 0.3
         d.box("met1", gx - 0.16, strap.bottom, strap.left, strap.top)
         stripe_via(d, db.DBox(gx - 0.1, strap.bottom, gx + 0.1, strap.top), strap.center().y)
@@ -684,7 +698,7 @@ def main():
     # the yg track stops short of the replica's gates (vg1), and Cy's bottom plate joins its halves
     y_yg = above3["yg"]
     cy = cy.place(2.0, y_yg + 0.45)
-    replica = (gate_x(row3[6]) + gate_x(row3[7])) / 2
+    replica = (gate_x(row3[6]) + gate_x(row3[5 + REPLICA_M1])) / 2
     gates = sorted(d.cuts[round(y_yg, 3)])
     for half in ([x for x in gates if x < replica], [x for x in gates if x > replica]):
         track(d, y_yg, half[0], half[-1])

@@ -13,17 +13,28 @@ link and the M1 gate track no longer run beside each other. Wider track pitch bo
 nothing (x and in moved by less than 0.3 fF between 0.8 and 1.2 um), because most of what
 is left sits in the abutted device rows themselves.
 
-We take the devices' own part from Magic's extraction of the same cell with every wire
-removed, each device terminal counted on the net it has in the full cell:
+We take the devices' own part from Magic's extraction of the same cell, flattened, with every
+wire removed, each device terminal counted on the net it has in the full cell. The table is
+for the cell with eight M1 and four M2 replica fingers:
 
 | Net | Extracted | Devices' own | Wiring | Budget |
 |---|---|---|---|---|
-| o | 13.9 | 4.5, and 3.0 of p-well junction (24.6 um2 at 0.12 fF/um2) | 6.5 | 10 |
-| yg | 60.8 | 57.8 (43.2 of Cy's plate fringe, 11.3 of its bottom plate) | 3.0 | 15 |
-| x | 18.9 | 9.8 | 9.1 | 10 |
-| y | 9.5 | 4.1 | 5.5 | 10 |
-| in | 30.9 | 14.0 | 16.9 | 15 |
+| o | 15.5 | 4.4, and 2.9 of p-well junction (24.58 um2 at 0.12 fF/um2) | 8.2 | 10 |
+| yg | 60.7 | 57.7 (43.2 of Cy's plate fringe, 11.3 of its bottom plate) | 2.9 | 15 |
+| x | 19.4 | 9.8 | 9.6 | 10 |
+| y | 9.8 | 4.1 | 5.7 | 10 |
+| in | 32.1 | 14.0 | 18.2 | 15 |
 
-All values are in fF. in stays 1.9 fF over. Its two tracks and the met3 link between them
-hold 50 um of wire, which the row order needs because M2's sources face one channel and
-M4's drains and M1's sources face the other.
+All values are in fF. in is 3.2 fF over. Its two tracks and the met3 link between them hold
+about 50 um of wire, which the row order needs because M2's sources face one channel and
+M4's drains and M1's sources face the other. With two M1 and one M2 replica fingers it was
+16.9 fF. The larger replica adds six columns to the M1 row, so the in track reaches past the
+M4 drains at both ends, and it lengthens the inr tracks that run beside in (in to inr rose
+from 1.2 to 1.8 fF). o went from 6.5 to 8.2 fF, mostly because the vg1 track beside it now
+runs over eight replica columns (o to vg1 rose from 0.6 to 1.4 fF).
+
+Neither track pitch nor width helps much. At a 0.8 or 1.3 um pitch in moved by less than
+0.3 fF, and in tracks 0.17 um wide saved 0.4 fF. Of the 18.2 fF, 7.6 fF goes to vss and the
+substrate and 7.5 fF to x, o and y, along the tracks and the 30 met1 reaches from the three
+rows. Bringing in under budget would need a floorplan in which M2's sources, M4's drains and
+M1's sources face one channel.

@@ -68,20 +68,25 @@ def main():
     for each, (_, each_peaking) in responses.items():
         print(f"peaking_code{each}_db = {each_peaking:.4g}")
 
-    # where the target sits: the top and step behind the 3 sigma peaking under mismatch,
-    # and the highest target that keeps it within budget at this corner
-    peakings = {each: each_peaking for each, (_, each_peaking) in responses.items()}
-    top, step = trim.peaking_at(trim.TARGET, overshoots, peakings)
-    print(f"peaking_top_db = {top:.4g}")
-    print(f"peaking_step_db = {step:.4g}")
-    print(f"peaking_residual_db = {top + trim.RESIDUAL_SHARE * step:.4g}")
-    print(f"target_limit_pct = {100 * trim.highest_target(overshoots, peakings):.4g}")
     print(f"bw_ghz = {bandwidth / 1e9:.5g}")
     print(f"peaking_db = {peaking:.4g}")
     print(f"peaking_untrimmed_db = {untrimmed:.4g}")
     print(f"noise_ua = {noise['noise_kept_ua']:.5g}")
     print(f"noise_code7_ua = {noise['noise_noisy_ua']:.5g}")
 
+    # Where the target sits: the top and step behind the 3 sigma peaking under mismatch, and
+    # the highest target that keeps it within budget here. They judge no row, so a part whose
+    # range misses the target still gets its after-trim figures, and these are left out.
+    peakings = {each: each_peaking for each, (_, each_peaking) in responses.items()}
+    try:
+        print(f"target_limit_pct = {100 * trim.highest_target(overshoots, peakings):.4g}")
+        top, step = trim.peaking_at(trim.TARGET, overshoots, peakings)
+    except measure.MeasurementError as error:
+        print(f"target figures left out: {error}", file=sys.stderr)
+        return
+    print(f"peaking_top_db = {top:.4g}")
+    print(f"peaking_step_db = {step:.4g}")
+    print(f"peaking_residual_db = {top + trim.RESIDUAL_SHARE * step:.4g}")
 
 if __name__ == "__main__":
     try:

@@ -6,10 +6,10 @@ from . import measure, spice
 
 # Overshoot target of the trim rule, as a fraction. The trim bench prints target_limit_pct
 # at every corner, the highest target whose top plus RESIDUAL_SHARE of a step stays within
-# PEAKING_BUDGET_DB, and the target sits just under the lowest of the five (ff_cold). It
-# was set with 20 fF more at o than the schematic carries, so it must be set again on the
-# extracted core.
-TARGET = 0.10
+# PEAKING_BUDGET_DB. On the extracted core the lowest is 11.6 % (ff_cold), and 10.5 % sits
+# 0.7 of the way from code 3 to code 4 at tt, which leaves the kept code of a 3 sigma part
+# room at both ends of the range (README, section Production trim, names the run).
+TARGET = 0.105
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8

@@ -13,21 +13,21 @@ startup, trim and slow-loop benches without mismatch, and this file is written f
 | ss_cold_high_supply | ss | 1.98 | -40 | high |
 | ff_cold_low_supply_high_rc | ff | 1.62 | -40 | high |
 
-Run on commit 037ed58 with uncommitted changes.
+Run on commit 4aa871e with uncommitted changes.
 
 | Row | Limit | ss_cold_low_rc | ff_hot_high_rc | ff_hot_low_supply | ss_cold_high_supply | ff_cold_low_supply_high_rc |
 |---|---|---|---|---|---|---|
-| bandwidth (GHz) | at least 1.2 | 3.8315 | 3.1932 | 3.3581 | 3.7058 | 3.0678 |
-| bandwidth_stretch (GHz) | at least 1.6 | 3.8315 | 3.1932 | 3.3581 | 3.7058 | 3.0678 |
-| peaking (dB) | at most 1.5 | 0.6196 | 0.834 | 0.2676 | 1.248 | 0.6344 |
-| peaking_untrimmed (dB) | no limit | 0.3453 | 0.4343 | 0.05394 | 0.8244 | 0.2837 |
-| noise (uA) | at most 1 | 0.54983 | 0.63372 | 0.63631 | 0.55555 | 0.54073 |
+| bandwidth (GHz) | at least 1.2 | 2.9046 | 2.6262 | 2.734 | 2.8326 | 2.4465 |
+| bandwidth_stretch (GHz) | at least 1.6 | 2.9046 | 2.6262 | 2.734 | 2.8326 | 2.4465 |
+| peaking (dB) | at most 1.5 | 0.3339 | 0.5085 | 0.1911 | 0.6464 | 0.3843 |
+| peaking_untrimmed (dB) | no limit | 0.4802 | 0.8248 | 0.3321 | 0.9784 | 0.6176 |
+| noise (uA) | at most 1 | 0.5501 | 0.63177 | 0.63529 | 0.55474 | 0.5396 |
 | output_level (V) | at least 0.3, at most 1.1 | 0.70538 | 0.61079 | 0.63244 | 0.69364 | 0.65272 |
-| startup (us) | at most 5 | 0.38094 | 0.062166 | 0.17878 | 0.098642 | 0.18473 |
-| startup_current | at least 0.98, at most 1.02 | 0.99996 | 0.99996 | 0.99996 | 1.0001 | 0.99999 |
-| sink_loop_stability (deg) | at least 45 | 89.835 | 86.351 | 90.951 | 85.034 | 87.925 |
+| startup (us) | at most 5 | 0.38108 | 0.061513 | 0.17857 | 0.09948 | 0.18476 |
+| startup_current | at least 0.98, at most 1.02 | 1 | 1 | 1 | 0.99992 | 0.99998 |
+| sink_loop_stability (deg) | at least 45 | 89.9 | 86.42 | 91.064 | 85.032 | 87.956 |
 | level_loop_stability (deg) | at least 45 | 84.679 | 83.642 | 81.532 | 83.061 | 84.187 |
 
 Every row is met at every crossing, and none comes within 0.2 dB of a limit.
 
-The closest figure in dB is peaking at ss_cold_high_supply, 0.25 dB from its limit.
+The closest figure in dB is peaking at ss_cold_high_supply, 0.85 dB from its limit.

@@ -17,4 +17,4 @@ capacitor was in the working tree only, on commit b015f67, and is not part of th
 Every after-trim figure still met its limit, and trim_ok stayed 1 because code 7 lies less
 than its own step (about 1.5 points) under the target. 20 fF at o is therefore about the end
 of the range. Without it, the extracted core keeps code 3 with code 4 about 0.8 point above
-the target at tt, so the nominal part has about three and a half codes of room upward.
+the target at tt, so the nominal part has about three codes of room upward.

@@ -13,7 +13,7 @@ startup, trim and slow-loop benches without mismatch, and this file is written f
 | ss_cold_high_supply | ss | 1.98 | -40 | high |
 | ff_cold_low_supply_high_rc | ff | 1.62 | -40 | high |
 
-Run on commit 4aa871e with uncommitted changes.
+Run on commit f2e2d4c.
 
 | Row | Limit | ss_cold_low_rc | ff_hot_high_rc | ff_hot_low_supply | ss_cold_high_supply | ff_cold_low_supply_high_rc |
 |---|---|---|---|---|---|---|

@@ -292,7 +292,8 @@ the schematic met every row, and ss at -40 C and 1.98 V gave the highest peaking
        (vds 0.121 V against vdsat 0.157 V), and the level loop's gain falls from about 21
        to 5.7.
      - low
-     - xmp2 and xmp0 are resized together for a lower vdsat.
+     - xmp0, xmp1 and xmp2 are made four times wider together (ratios kept), so xmp2 has
+       vdsat 0.088 V against vds 0.117 V at that crossing, with 23 dB of loop gain.
      - dc and loop_level at the crossing ss_cold_low_rc (make crossings); row
        level_loop_stability
    * - 32

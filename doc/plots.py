@@ -28,7 +28,7 @@ def transimpedance():
         # the drive is in microamperes, so volts per volt are megaohms
         axis.semilogx(frequency, 20 * np.log10(magnitude * 1e6), label=f"code {code}")
     axis.set(xlim=(1e7, 3e10), ylim=(40, 65), xlabel="frequency (Hz)", ylabel="Zt at out (dBOhm)",
-             title="Transimpedance at every trim code, tt, schematic")
+             title="Transimpedance at every trim code, tt, extracted core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -55,7 +55,7 @@ def eye():
     phase = ((time[keep] - start) % (2 * function.BIT_TIME)) * 1e12
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(phase, value[keep] * 1e3, ",", alpha=0.6)
-    axis.set(xlabel="time in two bits (ps)", ylabel="out (mV)", title="PRBS7 eye at 1.25 Gb/s, 0 to 20 uA, tt, schematic")
+    axis.set(xlabel="time in two bits (ps)", ylabel="out (mV)", title="PRBS7 eye at 1.25 Gb/s, 0 to 20 uA, tt, extracted core")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "eye_tt.png")

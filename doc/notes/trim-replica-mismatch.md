@@ -31,3 +31,7 @@ the rule now reaches gives 1.31 points at ff_cold (code 4, 1.36 over 30 samples)
 at ss_hot (code 3, 1.59 over 30 samples). M1D, M1, M2D and M2 still lead, M1 now level with
 M1D. The kept code's sigma is 0.72 codes at ff_cold (1.81 to 6.12 at 3 sigma) and 0.79 at
 ss_hot (0.91 to 5.62).
+
+On the extracted core, with the trim centred again (xrf of 2.1 um, target 10.5 %), the CI run
+of commit 6262dcb gave a kept code between 1.70 and 4.83 at 3 sigma at ff_cold and between
+1.65 and 5.42 at ss_hot.

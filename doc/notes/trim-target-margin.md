@@ -8,3 +8,6 @@ MIM model leaves out) raised every overshoot by about 1.2 points, and code 3 the
 Fix: the target is 13 %. Code 3 is kept at every corner, with 0.6 point of margin at ss
 (12.37 %) and 0.7 point to code 4 at ff (13.67 %). Should ff keep code 4, its peaking is
 1.36 dB at ff_cold, still inside the 1.5 dB limit.
+
+The target was set again later from the residual under mismatch, on the extracted core (see
+the note on the trim target from the residual).

@@ -14,18 +14,18 @@ and the highest target that meets 1.2 dB (target_limit_pct). To set the target a
 `signoff sim signoff/habfcg.toml trim --corner C --samples 0` at the five corners and take the
 lowest target_limit_pct.
 
-With 20 fF more at o the range first had to move, since every code stayed under any useful
-target. A fixed 460 ohm res_high_po at the M5 gate end of the string (xrf) moved it by about two
-codes. The five corners then gave these limits:
+The target and the fixed resistor were first set on the schematic with a 20 fF stand-in at o
+(10 % and 2.8 um). On the extracted core, with M5's well junction at o, xrf was shortened to
+2.1 um and the target raised to 10.5 %, which puts it 0.7 of the way from code 3 to code 4
+at tt. The CI run of commit 6262dcb gave:
 
-| Corner | target_limit_pct | Kept code at 10 % | Residual at 10 %, dB |
-|---|---|---|---|
-| tt | 13.19 | 3 | 0.73 |
-| ss_cold | 13.94 | 3 | 0.69 |
-| ss_hot | 16.25 | 3 | 0.46 |
-| ff_cold | 10.03 | 4 | 1.20 |
-| ff_hot | 13.84 | 4 | 0.70 |
+| Corner | Overshoot of codes 3 and 4, % | target_limit_pct | Kept code | Residual at 10.5 %, dB |
+|---|---|---|---|---|
+| tt | 8.70, 11.27 | 14.25 | 3 | 0.70 |
+| ss_cold | 8.07, 10.56 | 14.93 | 3 | 0.61 |
+| ss_hot | 8.07, 10.56 | 15.88 | 3 | 0.43 |
+| ff_cold | 8.86, 11.34 | 11.61 | 3 | 1.06 |
+| ff_hot | 8.86, 11.34 | 14.77 | 3 | 0.63 |
 
-The target is 10 %, under the ff_cold limit. At ff_cold the top is 1.07 dB and the step 0.34 dB.
-Both the fixed resistor and the target were set with a 20 fF stand-in at o, so they must be set
-again on the extracted core.
+The 30-sample rows of the same run gave 1.07 dB of peaking after trim at 3 sigma at ff_cold,
+close to the 1.06 dB that the residual predicts.

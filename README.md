@@ -104,10 +104,10 @@ doc/notes/crossings.md holds the table.
 
 The CI run of commit 6262dcb took 35.5 CPU minutes (5.1 minutes on 8 cores). Of that, the
 two configurations' checks took 265 s of wall time for the habfcg rows, 13 s for its fault,
-and about 10 s for the drawn core. The mismatch runs (30 samples at five corners of the
-dc, ac and noise benches, and at two corners of the lean trim bench) are most of it. One sample of the lean trim
-bench took 15 CPU seconds on the extracted core (60 samples at ff_cold and ss_hot, six at a
-time), against 21 CPU seconds for one tt run of the full trim bench.
+and about 10 s for the drawn core. The mismatch runs (30 samples at five corners of the dc,
+ac and noise benches, and at two corners of the lean trim bench) are most of it. One sample
+of the lean trim bench took 15 CPU seconds on the extracted core (60 samples at ff_cold and
+ss_hot, six at a time), against 21 CPU seconds for one tt run of the full trim bench.
 
 ## Use
 

@@ -21,14 +21,25 @@ def configuration(path):
     return corners + data.get("corner", []), rows + data.get("spec", [])
 
 
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+
+
 def table_rows(path):
-    """Row text, limit, worst value, unit and status from the table.md that signoff sim leaves."""
+    """Row text, limit, worst value, unit and status from the table.md that signoff sim leaves.
+
+    A table in another layout, or a line that is not a row of eight cells, stops the script,
+    so that a row can never drop out of the crossing table unseen.
+    """
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or lines[0] != HEADER:
+        raise SystemExit(f"crossings: {path} is not a signoff table with at least one row")
     found = {}
-    for line in path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 8:
-            about, limit, worst, unit, _, _, _, status = cells
-            found[about] = (limit, worst, unit, status)
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != 8 or not cells[0]:
+            raise SystemExit(f"crossings: {path}: cannot read the line {line!r}")
+        about, limit, worst, unit, _, _, _, status = cells
+        found[about] = (limit, worst, unit, status)
     return found
 
 

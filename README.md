@@ -154,7 +154,7 @@ the kit's generator in Magic, cached under build/layout/, and copied into the ce
 script wires them with explicit paths. Matched groups sit in rows with their replicas in the
 middle and dummies at the ends, M5 has its own deep n-well beside M1's drains, the trim units
 are drawn alike side by side, and the long filter and bias resistors are straight segments
-in series. The cell is 113.8 × 106.4 µm. signoff/tia_core.toml checks it with both DRC decks,
+in series. The cell is 113.8 × 106.4 µm (12,108 µm² in the CI run of 6262dcb). signoff/tia_core.toml checks it with both DRC decks,
 matches it against circuits/tia_core.spice, extracts its capacitance and holds one row on the
 core alone.
 
@@ -163,8 +163,9 @@ the junction is added at o in circuits/habfcg.spice, outside the drawn cell, at 
 the drawn well of 24.58 µm² and 23.42 µm of edge. It is a capacitor scaled by the kit's
 process factor for that junction, because the kit's element stalls transients (see the note
 on the well junction's series resistance). The follower's well at out is added the same way
-in the buffer. The wiring beyond the devices' own capacitance, measured by extracting the
-cell with and without its wires:
+in the buffer. The wiring beyond the devices' own capacitance was measured once, outside CI,
+by extracting the cell of commit b015f67 with and without its wires (see the note on the
+wiring capacitance):
 
 | Net | Wiring | Budget |
 |---|---|---|

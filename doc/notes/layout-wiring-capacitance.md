@@ -14,8 +14,10 @@ nothing (x and in moved by less than 0.3 fF between 0.8 and 1.2 um), because mos
 is left sits in the abutted device rows themselves.
 
 We take the devices' own part from Magic's extraction of the same cell, flattened, with every
-wire removed, each device terminal counted on the net it has in the full cell. The table is
-for the cell with eight M1 and four M2 replica fingers:
+wire removed, each device terminal counted on the net it has in the full cell. The full-cell
+totals equal the sums of the capacitors in signoff's extracted netlist. This was run once,
+by hand, on the layout of commit b015f67 (eight M1 and four M2 replica fingers, xrf 2.8 um),
+and the scripts that removed the wires were not kept, so CI does not repeat it:
 
 | Net | Extracted | Devices' own | Wiring | Budget |
 |---|---|---|---|---|

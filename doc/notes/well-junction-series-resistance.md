@@ -19,6 +19,7 @@ Fix: both junctions stand as capacitors of the element's own figure at the node'
 tt, with the deep n-well at 1.8 V: 14.2 fF at o (1.02 V) for M5's drawn well of 24.58 um^2
 and 23.42 um of edge, and 28.0 fF at out (0.66 V) for the follower's well. Each is scaled by
 the kit's process factor for this junction (sw_func_pw_dnw_cj, 0.79 at ff and 1.21 at ss),
-so the process corners move it as they move the element. The temperature shift is lost. With
+so the process corners move it as they move the element. The figures come from the well
+junction bench (`signoff sim crossings/habfcg_crossings.toml well_junction`) at commit f2118f9. The temperature shift is lost. With
 o held at 1.02 V the element gives 10.3 fF at ff_cold and 18.4 fF at ss_hot, where the
 scaled capacitor gives 11.2 and 17.2 fF.

@@ -400,10 +400,13 @@ def main():
     m3 = d.device("nfet_01v8", w=W_M3, l=L_SHORT, nf=1, topc=0)
     m1 = d.device("nfet_01v8_lvt", w=W_M1, l=L_SHORT, nf=1, topc=0)
 
-    # M2 row, replica in the middle
+    # M2 row, replica in the middle. In each of the three rows, in runs on a met2 track across
+    # the middle of the diffusion with a via on each of its stripes, because tracks in the
+    # channels and the reaches to them put in 3 fF over its wiring budget.
     below1 = {"vcg_f": m2.ring.bottom - 0.5, "vcg": m2.ring.bottom - 0.5 - TRACK_BIAS}
-    above1 = channel(m2.ring.top + 0.5, [("in", 0), ("x", TRACK), ("inr", TRACK),
+    above1 = channel(m2.ring.top + 0.5, [("x", 0), ("inr", TRACK),
                                          ("d2d", TRACK_BIAS), ("sinkg", TRACK_BIAS)])
+    above1["in"] = m2.diff.center().y
     finger = ("in", "vcg_f", "x")
     members = [None] + [finger] * 5 + [("inr", "vcg", "d2d")] * REPLICA_M2 + [finger] * 5 + [None]
     row1 = mos_row(d, m2, pitch, 0, False, members, above1, below1, pitch)
@@ -413,8 +416,9 @@ def main():
     # Only M4 gates (sinkg, the top track) may sit over the M2 replica, because a gate
     # dropping to x there crosses the replica's reach to inr and d2d.
     y2 = above1["sinkg"] + 0.5 - m3.ring.bottom
-    above2 = channel(y2 + m3.ring.top + 0.5, [("vss", 0), ("y", TRACK), ("in", TRACK),
-                                              ("inr", TRACK), ("vg1", TRACK_BIAS), ("o", TRACK)])
+    above2 = channel(y2 + m3.ring.top + 0.5, [("vss", 0), ("y", TRACK), ("inr", TRACK),
+                                              ("vg1", TRACK_BIAS), ("o", TRACK)])
+    above2["in"] = y2 + m3.diff.center().y
     cs = ("vss", "x", "y")
     sink = ("vss", "sinkg", "in")
     half = [sink, cs, sink, cs, sink, cs, sink, sink]
@@ -424,9 +428,10 @@ def main():
     # M1 row, drains down, replica fingers in the middle and diode-connected
     y3 = above2["o"] + 0.5 + m1.ring.top
     above3 = {"yg": y3 - m1.ring.bottom + 0.5}
+    below3 = dict(above2, **{"in": y3 - m1.diff.center().y})
     finger = ("in", "yg", "o")
     members = [None] + [finger] * 5 + [("inr", None, "vg1")] * REPLICA_M1 + [finger] * 5 + [None]
-    row3 = mos_row(d, m1, -pitch, y3, True, members, above2, above3, pitch)
+    row3 = mos_row(d, m1, -pitch, y3, True, members, below3, above3, pitch)
 
     # ring of row 2 to vss at both dummies
     for dummy in (row2[0], row2[-1]):
@@ -444,11 +449,16 @@ def main():
     stack(d, x_vss, above2["vss"], "met2", "met3")
     stack(d, x_d2d, above1["d2d"], "met2", "met3")
 
-    # the two in tracks join on met3 at the left end of the rows
+    # in joins the rows on met3 over the M4 drains of columns 1 and 14. The M1 track stops at
+    # each side of the replica, because crossing its 16 stripes cost 1.3 fF more than a link.
     x_in = drain_x(row2[1])
-    for y in (above1["in"], above2["in"]):
+    x_in_right = drain_x(row2[14])
+    for y in (above1["in"], above2["in"], below3["in"]):
         stack(d, x_in, y, "met2", "met3")
-    vertical("met3", x_in, above1["in"], above2["in"])
+    vertical("met3", x_in, above1["in"], below3["in"])
+    for y in (above2["in"], below3["in"]):
+        stack(d, x_in_right, y, "met2", "met3")
+    vertical("met3", x_in_right, above2["in"], below3["in"])
 
     # R2 and the first segment of M4's gate filter at the left end of x
     r2 = d.device("res_high_po_2p85", l=L_R2, nx=1)
@@ -531,6 +541,10 @@ def main():
     span(above1["sinkg"], row2[1].ring.left)
     span(above2["vss"], x_vss, row2[0].ring.center().x, row2[-1].ring.center().x)
     span(above2["in"], x_in)
+    sources = d.cuts[round(below3["in"], 3)]
+    middle = (gate_x(row3[6]) + gate_x(row3[5 + REPLICA_M1])) / 2
+    track(d, below3["in"], min(sources + [x_in]), max(x for x in sources if x < middle))
+    track(d, below3["in"], min(x for x in sources if x > middle), max(sources))
     span(above2["vg1"], x_vg1)
     span(above2["inr"], x_inr)
 

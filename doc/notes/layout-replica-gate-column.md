@@ -3,8 +3,8 @@
 With four M2 replica fingers in the middle of the M2 row, LVS found x, inr and d2d as one
 net. Below the M3 and M4 row the gate of each M3 finger drops down the middle of its column
 to the x track, and its met1 overlaps the source and drain reaches of the M2 finger under it
-by 0.01 um. Over an M2 finger that is harmless, because its drain is x and its source track
-(in) lies under x. The replica's source and drain tracks (inr, d2d) lie between x and
+by 0.01 um. Over an M2 finger that is harmless, because its drain is x and its sources reach in on a
+track across the M2 row. The replica's source and drain tracks (inr, d2d) lie between x and
 sinkg, so an M3 gate above a replica finger shorts them. The single replica finger of the
 first floorplan happened to sit under an M4 gate.
 

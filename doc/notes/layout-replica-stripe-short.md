@@ -6,5 +6,6 @@ drain stripe of each M1 replica finger (vg1), running down to its track, sat in 
 column as the drain stripe of an M4 finger (in) running up to a track above it.
 
 Fix: in every shared column the track reached from the lower row must lie below the one
-reached from the upper row. The tracks run vss, y, in, inr, vg1, o from the M3 and M4 row
-up, so vg1 and o lie above in.
+reached from the upper row. The tracks ran vss, y, in, inr, vg1, o from the M3 and M4 row
+up, so vg1 and o lay above in. The upper channel now runs vss, y, inr, vg1, o, and in runs
+across the rows instead (note on the wiring capacitance).

@@ -16,8 +16,11 @@ rtrim1 trimdrive1 trim1 1k
 vtrim0 trimdrive0 0 {vdd*b0}
 rtrim0 trimdrive0 trim0 1k
 
-xdut vdd 0 in out trim2 trim1 trim0 habfcg
+* mission mode: ten low
+rten 0 ten 1k
+xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
 xload out 0 la_input
+xtester tout 0 tester
 
 .control
 let gains = vector(8)

@@ -14,8 +14,13 @@ rtrim1 trimdrive1 trim1 1k
 vtrim0 trimdrive0 0 {vdd*b0}
 rtrim0 trimdrive0 trim0 1k
 
-xdut vdd 0 in out trim2 trim1 trim0 habfcg
+* mission mode at every code, then test mode at code 4
+.param ten=0
+vten tendrive 0 {vdd*ten}
+rten tendrive ten 1k
+xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
 xload out 0 la_input
+xtester tout 0 tester
 
 .control
 let levels = vector(8)
@@ -45,6 +50,16 @@ let out_max_v = vecmax(levels)
 print out_min_v out_max_v
 let x_minus_in_min_v = vecmin(headroom)
 print x_minus_in_min_v
+
+alterparam b2 = 1
+alterparam b1 = 0
+alterparam b0 = 0
+alterparam ten = 1
+reset
+tran 20p 2n
+meas tran out_test_v avg v(out) from=1n to=2n
+let out_shift_mv = abs(out_test_v - levels[4]) * 1000
+print out_shift_mv
 .endc
 
 .end

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""The whole front end from power-up: production trim, then a PRBS7 eye at the corner with the kept code."""
+"""The whole front end from power-up: production trim, then a PRBS7 eye at the corner with the kept code.
+
+The part powers up in test mode and ten falls before the record, as a part leaves test.
+"""
 
 import sys
 from pathlib import Path
@@ -18,6 +21,8 @@ EDGE = 80e-12
 BITS = 254
 SKIPPED_BITS = 16
 MAX_STEP = 20e-12
+TEST_END = 15e-6
+TEN_EDGE = 1e-9
 
 
 def drive_points(bits):
@@ -62,7 +67,9 @@ def power_up_deck(header, netlist, folder, code, bits):
     lines = [
         "* power-up and PRBS7",
         f".param b2={b2} b1={b1} b0={b0}",
-        *spice.front_end(header, netlist, ROOT, [".param supply={vdd}"], f"vsupply vdd 0 pwl(0 0 {RAMP:g} {{supply}})", drive),
+        *spice.front_end(header, netlist, ROOT, [".param supply={vdd}"], f"vsupply vdd 0 pwl(0 0 {RAMP:g} {{supply}})", drive,
+                         enable=[f"vten tendrive 0 pwl(0 0 {RAMP:g} {{supply}} {TEST_END:g} {{supply}} {TEST_END + TEN_EDGE:.9g} 0)",
+                                 "rten tendrive ten 1k"]),
         ".options reltol=1e-4",
         ".control",
         "save v(out)",

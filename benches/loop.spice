@@ -12,6 +12,8 @@ vtrim1 trimdrive1 0 {vdd*b1}
 rtrim1 trimdrive1 trim1 1k
 vtrim0 trimdrive0 0 {vdd*b0}
 rtrim0 trimdrive0 trim0 1k
+* mission mode: the test path is off
+rten 0 ten 1k
 
 * Two copies of the front end, one for each injection, so one .ac gives both.
 * Voltage injection: v(yc) - v(y) = 1.
@@ -21,6 +23,8 @@ xwella oa vdd well_m5
 xbiasa vdd 0 icorea ibufa bias
 xbuffera vdd 0 oa outa ibufa levela levela buffer
 xloada outa 0 la_input
+xtesta vdd 0 outa touta ten test_buffer
+xtestera touta 0 tester
 vprobea yca ya dc 0 ac 1
 iprobea 0 yca dc 0
 
@@ -31,6 +35,8 @@ xwellb ob vdd well_m5
 xbiasb vdd 0 icoreb ibufb bias
 xbufferb vdd 0 ob outb ibufb levelb levelb buffer
 xloadb outb 0 la_input
+xtestb vdd 0 outb toutb ten test_buffer
+xtesterb toutb 0 tester
 vprobeb ycb yb dc 0
 iprobeb 0 ycb dc 0 ac 1
 

@@ -9,6 +9,8 @@ vsupply vdd 0 {vdd}
 rtrim2 vdd trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
+* mission mode: the test path is off
+rten 0 ten 1k
 
 * Two copies, one for each injection, so one .ac gives both.
 * Voltage injection: v(level_gatea) - v(levela) = 1
@@ -18,6 +20,8 @@ xwella oa vdd well_m5
 xbiasa vdd 0 icorea ibufa bias
 xbuffera vdd 0 oa outa ibufa levela level_gatea buffer
 xloada outa 0 la_input
+xtesta vdd 0 outa touta ten test_buffer
+xtestera touta 0 tester
 vprobea level_gatea levela dc 0 ac 1
 iprobea 0 level_gatea dc 0
 
@@ -28,6 +32,8 @@ xwellb ob vdd well_m5
 xbiasb vdd 0 icoreb ibufb bias
 xbufferb vdd 0 ob outb ibufb levelb level_gateb buffer
 xloadb outb 0 la_input
+xtestb vdd 0 outb toutb ten test_buffer
+xtesterb toutb 0 tester
 vprobeb level_gateb levelb dc 0
 iprobeb 0 level_gateb dc 0 ac 1
 

@@ -14,8 +14,11 @@ rtrim2 trimdrive trim2 1k
 rtrim1 trimdrive trim1 1k
 rtrim0 trimdrive trim0 1k
 
-xdut vdd 0 in out trim2 trim1 trim0 habfcg
+* mission mode: ten low
+rten 0 ten 1k
+xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
 xload out 0 la_input
+xtester tout 0 tester
 
 .control
 noise v(out) vdrive dec 100 1meg 1.2g

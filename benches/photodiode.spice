@@ -22,3 +22,11 @@ xpd vdd vss in drive photodiode
 .subckt la_input in vss
 cla in vss 150f
 .ends
+
+* The tester's input at the test pad: probe and pad, AC-coupled into 50 ohm
+.param ctester=1p
+.subckt tester pad vss
+cprobe pad vss {ctester}
+ccouple pad term 100n
+rterm term vss 50
+.ends

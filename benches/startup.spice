@@ -9,8 +9,11 @@ xpd vdd 0 in photodiode_dc
 rtrim2 vdd trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
-xdut vdd 0 in out trim2 trim1 trim0 habfcg
+* mission mode: ten low
+rten 0 ten 1k
+xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
 xload out 0 la_input
+xtester tout 0 tester
 
 * A second copy on a steady supply holds the conducting operating point,
 * so a reference that settles at zero current fails.
@@ -19,8 +22,10 @@ xpdsteady steady 0 insteady photodiode_dc
 rsteady2 steady trim2steady 1k
 rsteady1 0 trim1steady 1k
 rsteady0 0 trim0steady 1k
-xsteady steady 0 insteady outsteady trim2steady trim1steady trim0steady habfcg
+rtensteady 0 tensteady 1k
+xsteady steady 0 insteady outsteady trim2steady trim1steady trim0steady tensteady toutsteady habfcg
 xloadsteady outsteady 0 la_input
+xtestersteady toutsteady 0 tester
 
 .tran 5n {ramp + 20u} 0 20n
 

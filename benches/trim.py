@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Production trim at test conditions, then bandwidth, peaking and noise at the corner with the kept code."""
+"""Production trim through the test path, then bandwidth, peaking and noise at out with the kept code."""
 
 import sys
 from pathlib import Path
@@ -44,9 +44,12 @@ def after_trim_deck(header, netlist, folder, code):
 def main():
     header, netlist, folder = spice.signoff_files()
 
-    code, ok, overshoots = trim.production_trim(header, netlist, ROOT, folder)
-    for each, value in overshoots.items():
-        print(f"overshoot_code{each}_pct = {100 * value:.4g}")
+    # the steps at out in mission mode are the reference that sets both targets
+    code, ok, through_path = trim.production_trim(header, netlist, ROOT, folder, (trim.THROUGH_PATH, trim.AT_OUT))
+    overshoots = trim.read_steps(folder, trim.AT_OUT)
+    for each in trim.CODES:
+        print(f"overshoot_code{each}_pct = {100 * overshoots[each]:.4g}")
+        print(f"path_overshoot_code{each}_pct = {100 * through_path[each]:.4g}")
     print(f"trim_code = {code}")
     print(f"trim_ok = {int(ok)}")
 
@@ -79,6 +82,7 @@ def main():
     # range misses the target still gets its after-trim figures, and these are left out.
     peakings = {each: each_peaking for each, (_, each_peaking) in responses.items()}
     try:
+        print(f"path_target_pct = {100 * trim.path_target(overshoots, through_path):.4g}")
         print(f"target_limit_pct = {100 * trim.highest_target(overshoots, peakings):.4g}")
         top, step = trim.peaking_at(trim.TARGET, overshoots, peakings)
     except measure.MeasurementError as error:

@@ -17,7 +17,8 @@ AVERAGE_UA = 10
 def session_deck(header, netlist):
     """The front end at test conditions while test = 1, at the corner's own supply once test = 0.
 
-    The drive steps 0 to 20 uA while test = 1 and holds 10 uA with ac 1 once test = 0.
+    The drive steps 0 to 20 uA while test = 1 and holds 10 uA with ac 1 once test = 0. The
+    steps are read through the test path (ten = 1), the response at out (ten = 0).
     """
     edge_start = trim.STEP_TIME
     edge_stop = trim.STEP_TIME + trim.STEP_EDGE
@@ -28,7 +29,7 @@ def session_deck(header, netlist):
     lines = [
         "* lean production trim and after-trim response",
         ".param b2=1 b1=0 b0=0",
-        *spice.front_end(header, netlist, ROOT, conditions, "vsupply vdd 0 {supply}", [drive]),
+        *spice.front_end(header, netlist, ROOT, conditions, "vsupply vdd 0 {supply}", [drive], ten=1),
         trim.STEP_OPTIONS,
         ".end",
     ]
@@ -46,7 +47,7 @@ def main():
 
         # reset restores the deck's .temp, so the corner's temperature is set after it
         b2, b1, b0 = trim.bits(code)
-        session.command("alterparam test=0", f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}",
+        session.command("alterparam test=0", "alterparam ten=0", f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}",
                         "reset", f"option temp={temperature:g}", "ac dec 100 1meg 30g",
                         f"wrdata {folder}/ac_kept.txt vm(out)")
 

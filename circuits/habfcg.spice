@@ -1,11 +1,12 @@
 * habfcg top level
 
-.subckt habfcg vdd vss in out trim2 trim1 trim0
+.subckt habfcg vdd vss in out trim2 trim1 trim0 ten tout
 * y meets yc, sink meets sinkg and level meets level_gate here: the loop benches open them
 xcore vdd vss in o y y sink sink trim2 trim1 trim0 icore tia_core
 xwell o vdd well_m5
 xbias vdd vss icore ibuf bias
 xbuffer vdd vss o out ibuf level level buffer
+xtest vdd vss out tout ten test_buffer
 .ends
 
 * M5's p-well to its deep n-well, outside the drawn core

@@ -181,10 +181,11 @@ here. Case 22 concerns a part that is not built yet.
        load without moving its pole to about 0.7 GHz, so the rule would climb to a code
        that peaks too much once the probe is gone.
      - high
-     - Not built yet. Production test must observe out through an on-chip test path whose
-       load and response are part of the trim bench, and the target must be set through
-       that path.
-     - pending item test_observation
+     - Production test observes out through test_buffer, an on-chip path to the pad tout
+       that is off in mission mode. The trim benches carry it and the tester, and the
+       target is set through it (cases 35 and 39).
+     - rows observation_code, test_path_load, test_path_idle_current,
+       test_path_mission_shift
 
 The fix for case 20 changed the architecture: the sink now takes its gate from x through
 the 0.8 us filter instead of from a 1:10 replica of the input stage. A reviewer who had no
@@ -220,16 +221,17 @@ it by hand. Its findings and what was done with each:
    * - 25
      - The new loop has no stability or start-up check of its own in CI.
      - medium
-     - Not built yet. Block runs that broke the loop in the filter branch gave 87 to 90
-       degrees at every corner.
-     - pending item local_loops
+     - tia_core brings the loop's break out as sink and sinkg, and the buffer its level
+       loop's break as level and level_gate; the top level joins them, and a loop bench
+       places a probe in each with the loop closed.
+     - rows sink_loop_stability, level_loop_stability
    * - 26
      - The loop adds droop inside the 5 ns step window, which raises the overshoot reading
        by about 0.6 points, and a tester repeating steps quickly sees less of it.
      - low
-     - The target is set from this bench with the bias as built, and it lies 1.5 points
-       from the nearest code at tt. A tester must space its steps so that each starts
-       settled (20 us or more).
+     - The target is set from this bench with the bias as built, and it lies 0.85 points
+       above code 3 and 1.7 below code 4 at tt. A tester must space its steps so that each
+       starts settled (20 us or more).
      - trim bench; production trim section of the README
    * - 27
      - The bias-line rule (corner at most 200 kHz, time constant at most 1 us) cannot hold
@@ -346,9 +348,12 @@ stored tt step records.
        and 25 Ohm is 6.4 GHz. Through them code 3 reads 6.0 or 10.1 % instead of 11.9 %,
        and a 1.3 pF tester keeps code 4 where 1.0 pF keeps 3.
      - high
-     - Not built yet. The code read through the path must equal the code read at out at
-       every corner with the tester at 0.7, 1.0 and 1.3 pF, within 10 mW in test mode.
-     - pending item test_observation
+     - test_buffer reaches out through an nmos switch and drives the pad from an lvt
+       follower behind a small pfet pre-driver, so its reading moves by under half a point
+       between 0.7 and 1.3 pF. The targets are set so that the path's reading sits in the
+       middle of the window between codes 3 and 4 (review of the test path, case 39), and
+       the IP draws 7.4 mW at tt in test mode.
+     - rows observation_code (0.7, 1.0 and 1.3 pF), test_mode_power
    * - 36
      - M5's p-well to deep n-well junction is missing from the extracted o. Magic puts
        0.12 fF/um^2 of area on it, while the kit's pw2dn model has 0.38 fF/um^2 and
@@ -374,3 +379,96 @@ stored tt step records.
      - A lean trim bench for the mismatch rows steps only up to the first code above the
        target and runs .ac only at the kept code, without .noise.
      - bench trim_lean; CI CPU minutes in the README
+
+Review of the test path
+-----------------------
+
+The production-test observation path (test_buffer, from out to the pad tout, on while ten is
+high) changed the architecture, so one reader with no part in it reviewed its plan and
+benches before it was built. The reader simulated the planned block in scratch decks with
+the extracted core at test conditions (1.8 V, 27 C, the corner's process and passives) and
+with the tester modelled as 0.7 to 1.3 pF, AC-coupled through 100 nF into 50 Ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 39
+     - The planned path (60 um pfet pre-driver, 250 Ohm load) keeps code 4 through the path
+       at ss with low R and C and a 1.3 pF tester, where out keeps code 3: code 4 reads
+       8.94 % against a path target of 8.955 %. Turning the path on loads out and lowers its
+       own overshoot by up to 0.82 points, which the plan's budget left out.
+     - high
+     - The pre-driver is halved to 30 um with a 570 Ohm load, which cuts the loading to
+       0.06 to 0.29 points. The target at out (9.2 %) is chosen so that the path target
+       (8.65 %) lies in the middle of the path readings between codes 3 and 4 over tt, ss,
+       ff and both crossings of passives against transistors (8.27 to 9.09 %).
+     - rows observation_code, test_mode_loading; the observation bench in make crossings
+   * - 40
+     - With a tester attached, tout floats at about 1.7 V in mission mode, so the tester's
+       DC block charges there. When ten rises only the path's sink resistor pulls it down
+       (about 62 us with 100 nF), and a step 19 us after ten rose moved tout by 0.5 mV
+       instead of 4.6 mV.
+     - medium
+     - The trim procedure waits 400 us after ten rises for a 100 nF block (six time
+       constants), and ten times as long for 1 uF. The wait is written in the production
+       trim's code and in the datasheet.
+     - row test_entry_wait
+   * - 41
+     - The code row at five corners runs two identical pairs, because production trim runs
+       at test conditions, and misses the two crossings of passives against transistors,
+       where case 39 failed.
+     - low
+     - The row runs at tt, ss_cold and ff_cold, with the reason, and make crossings runs the
+       observation bench at every crossing.
+     - configuration; crossings table
+   * - 42
+     - The planned rows on out's level and its shift with ten high cannot fail, because the
+       path only hangs a MOS gate on out, and nothing holds the path's own bias: at ss_cold's
+       own conditions the pre-driver falls to 80 uA.
+     - low
+     - The shift row was dropped (the figure is still printed). out's level with ten high
+       stays as a row, and a row on the path's gain at test conditions holds its bias.
+     - rows output_level_test_mode, test_path_gain
+   * - 43
+     - If the trim bench read its target figures (target_limit_pct, the peaking at the
+       target) from the path's steps, they would mix path and out readings: at tt, 9.7 %
+       against the path readings puts a part 0.74 of a step above code 3 instead of 0.39.
+     - low
+     - The trim bench runs the steps at out as well and takes every target figure from them;
+       only the kept code comes from the path.
+     - trim bench; unit cases of path_target
+
+Checked and found sound: headroom of every path device at test conditions (pre-driver 0.51
+to 1.06 mA, follower 1.26 to 1.66 mA, switches at 23 to 28 mV); mission mode at every
+corner (no device above 1.98 V, 5.1 nA at ff_hot, 4.1 to 4.7 fF on out); no peaking from out
+to the pad at any corner or tester; the dip on out when ten falls (4.7 to 7.5 mV for about
+1 ns) leaves out and the buffer's gate settled to 0.1 uV within 5 us; 7.99 mW at tt in test
+mode for the planned sizes.
+
+Where the built design departs from the reviewed plan
+-----------------------------------------------------
+
+The plan as reviewed and the circuit as built differ in these points, each covered by the
+rows named in the tables above or in the README:
+
+- The sink is regulated from x through a 0.8 us filter instead of a 1:10 replica of the
+  input stage (cases 20 and 23 to 27).
+- tia_core brings the sink loop's break out as sink and sinkg, and the buffer its level
+  loop's break as level and level_gate. The top level joins them, so that the loop benches
+  can probe each loop closed.
+- The buffer's gate resistor is 900 kOhm, not 400 kOhm, because it is also the gate line's
+  filter, and out settles about 18 us after power-up at ss instead of 2 us.
+- The bias-line filter rule holds at nominal only (case 27).
+- The bench photodiode's 10 uS shunt carries about 15 uA of DC into in.
+- The well junctions of M5 and the follower stand as capacitors of the kit's pw2dn figure,
+  scaled by its process factor, because the kit's element stalls transients (case 36).
+- The replicas of M1 and M2 are four times larger (120 uA into M1's replica), to cut the
+  trim's spread under mismatch, and the trim string has a fixed 2.1 um segment at M5's gate
+  end that centres it on the extracted core.
+- habfcg has two more pins, ten and tout, for the test path (cases 35 and 39 to 43).

@@ -19,6 +19,16 @@ def _checked(x, y, name):
     return x, y
 
 
+def step_swing(time, value, step_time, settle_window):
+    """final - initial of a step: the mean over the last settle_window against the mean before step_time."""
+    time, value = _checked(time, value, "step_swing")
+    before = time < step_time
+    tail = time >= time[-1] - settle_window
+    if before.sum() < 2 or tail.sum() < 2 or time[-1] - settle_window <= step_time:
+        raise MeasurementError("step_swing: the record needs points before the step and a settled tail after it")
+    return value[tail].mean() - value[before].mean()
+
+
 def overshoot(time, value, step_time, settle_window):
     """(peak - final) / (final - initial) of a step in either direction, as a fraction.
 

@@ -148,11 +148,18 @@ def signoff_files():
     return tuple(Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
 
 
-def front_end(header, netlist, root, conditions, supply, drive):
-    """Deck lines of the whole front end with its photodiode, trim pins and load.
+def test_pin(supply="supply"):
+    """ten through 1 kOhm from the supply or 0, by the parameter ten."""
+    return [f"vten tendrive 0 {{{supply}*ten}}", "rten tendrive ten 1k"]
+
+
+def front_end(header, netlist, root, conditions, supply, drive, ten=0, enable=None):
+    """Deck lines of the whole front end with its photodiode, pins, load and the tester at tout.
 
     conditions are lines placed after the model header (a later .temp or .param wins),
-    supply is the source of vdd and drive the lines that make the drive node.
+    supply is the source of vdd and drive the lines that make the drive node. ten is the
+    test enable, 0 or 1, or an expression of the deck's parameters, and enable the lines
+    that drive the pin in place of a steady level.
     """
     return [
         f'.include "{header}"',
@@ -160,10 +167,13 @@ def front_end(header, netlist, root, conditions, supply, drive):
         f'.include "{netlist}"',
         f'.include "{root}/circuits/habfcg.spice"',
         f'.include "{root}/benches/photodiode.spice"',
+        f".param ten={ten}",
         supply,
         "xpd vdd 0 in drive photodiode",
         *drive,
         *trim_pins(),
-        "xdut vdd 0 in out trim2 trim1 trim0 habfcg",
+        *(enable or test_pin()),
+        "xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg",
         "xload out 0 la_input",
+        "xtester tout 0 tester",
     ]

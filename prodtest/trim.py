@@ -1,15 +1,29 @@
 """Production trim of the output inductor's gate resistor from the step overshoot."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from . import measure, spice
 
-# Overshoot target of the trim rule, as a fraction. The trim bench prints target_limit_pct
-# at every corner, the highest target whose top plus RESIDUAL_SHARE of a step stays within
-# PEAKING_BUDGET_DB. On the extracted core the lowest is 11.6 % (ff_cold), and 10.5 % sits
-# 0.7 of the way from code 3 to code 4 at tt, which leaves the kept code of a 3 sigma part
-# room at both ends of the range (README, section Production trim, names the run).
-TARGET = 0.105
+# Overshoot targets, as fractions. Production trim reads the step through the test path,
+# with PATH_TARGET; the rule at out in mission mode, with TARGET, is the reference that the
+# path must agree with, and the model's trim uses it too. PATH_TARGET is the path reading,
+# at tt and a 1.0 pF tester, of a part whose overshoot at out is exactly TARGET, taken
+# between codes 3 and 4 of the extracted tt run (path_target_pct of the trim bench).
+# TARGET is chosen so that PATH_TARGET sits in the middle of the path readings between
+# code 3 and code 4 over tt, ss, ff and the two crossings of passives against transistors,
+# with testers of 0.7 to 1.3 pF (8.27 to 9.09 %, observation bench). At out it lies
+# between 8.56 and 10.18 %, so code 3 is kept at every corner there too, and well under the
+# highest target that the peaking budget allows (target_limit_pct, lowest 11.6 % at ff_cold).
+TARGET = 0.092
+PATH_TARGET = 0.0865
+
+# A tester's DC block charges to tout's mission-mode level, about 1.7 V, and only the
+# path's sink resistor pulls it down to the test-mode level once ten rises, so the path
+# reads nothing for tens of microseconds. The first step must wait this long for a block of
+# 100 nF (6 time constants of the sink and 50 ohm), and 10 times as long for 1 uF.
+TEN_WAIT = 400e-6
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8
@@ -70,66 +84,117 @@ def bits(code):
     return (code >> 2) & 1, (code >> 1) & 1, code & 1
 
 
+@dataclass(frozen=True)
+class Reading:
+    """Where a step is read: the test enable, the node, the target and a file label."""
+
+    ten: int
+    node: str
+    target: float
+    label: str
+
+
+# mission mode at out, and the tester's 50 ohm through the test path
+AT_OUT = Reading(0, "v(out)", TARGET, "out")
+THROUGH_PATH = Reading(1, "v(xtester.term)", PATH_TARGET, "path")
+
+
 def step_drive():
     return f"vdrive drive 0 pwl(0 {STEP_LOW_UA} {STEP_TIME} {STEP_LOW_UA} {STEP_TIME + STEP_EDGE} {STEP_HIGH_UA})"
 
 
-def step_commands(code, folder):
-    """Control lines of one step transient at a code, written to folder/step<code>.txt."""
+def step_file(folder, code, reading):
+    return folder / f"step{code}_{reading.label}.txt"
+
+
+def step_commands(code, folder, reading=THROUGH_PATH):
+    """Control lines of one step transient at a code, written to its step file."""
     b2, b1, b0 = bits(code)
     return [
+        f"alterparam ten={reading.ten}",
         f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset",
         f"tran {MAX_STEP} {STEP_STOP} 0 {MAX_STEP}",
-        f"wrdata {folder}/step{code}.txt v(out)",
+        f"wrdata {step_file(folder, code, reading)} {reading.node}",
     ]
 
 
-def step_overshoot(folder, code):
-    time, value = spice.read_wrdata(folder / f"step{code}.txt")
+def step_overshoot(folder, code, reading=THROUGH_PATH):
+    time, value = spice.read_wrdata(step_file(folder, code, reading))
     return measure.overshoot(time, value, STEP_TIME, SETTLE_WINDOW)
 
 
-def step_deck(header, netlist, root, folder):
-    """Step transients at every code, at the test supply and temperature."""
+def step_deck(header, netlist, root, folder, readings=(THROUGH_PATH,)):
+    """Step transients at every code for each reading, at the test supply and temperature."""
     lines = [
         "* production trim steps",
         ".param b2=1 b1=0 b0=0",
         *spice.front_end(header, netlist, root, [f".temp {TEST_TEMP}", f".param supply={TEST_VDD}"],
-                         "vsupply vdd 0 {supply}", [step_drive()]),
+                         "vsupply vdd 0 {supply}", [step_drive()], ten=readings[0].ten),
         STEP_OPTIONS,
         ".control",
     ]
-    for code in CODES:
-        lines += step_commands(code, folder)
+    for reading in readings:
+        for code in CODES:
+            lines += step_commands(code, folder, reading)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def session_trim(session, folder, target=TARGET):
+def session_trim(session, folder, reading=THROUGH_PATH, setup=()):
     """The rule on steps run one code at a time in an open session, only as far as it asks.
 
-    The session's circuit is the step deck's, without its control block. Returns
-    (code, ok, overshoots) with the codes that were measured.
+    The session's circuit is the step deck's, without its control block, and setup holds
+    control lines sent before each step (a tester's capacitance, say). Returns (code, ok,
+    overshoots) with the codes that were measured.
     """
     overshoots = {}
 
     def tester(code):
-        session.command(*step_commands(code, folder))
-        overshoots[code] = step_overshoot(folder, code)
+        session.command(*setup, *step_commands(code, folder, reading))
+        overshoots[code] = step_overshoot(folder, code, reading)
         return overshoots[code]
 
-    code, ok = pick(tester, target)
+    code, ok = pick(tester, reading.target)
     return code, ok, overshoots
 
 
-def production_trim(header, netlist, root, folder, target=TARGET):
-    """Run the steps, measure each overshoot and apply the rule. Returns (code, ok, overshoots)."""
+def production_trim(header, netlist, root, folder, readings=(THROUGH_PATH,)):
+    """Run the steps and apply the rule to the first reading. Returns (code, ok, overshoots).
+
+    Every reading's steps are run at every code, and read_steps gives the others.
+    """
     deck = folder / "trim_steps.sp"
-    deck.write_text(step_deck(header, netlist, root, folder))
+    deck.write_text(step_deck(header, netlist, root, folder, readings))
     spice.run(deck)
-    overshoots = {code: step_overshoot(folder, code) for code in CODES}
-    code, ok = pick(overshoots, target)
+    overshoots = read_steps(folder, readings[0])
+    code, ok = pick(overshoots, readings[0].target)
     return code, ok, overshoots
+
+
+def read_steps(folder, reading):
+    return {code: step_overshoot(folder, code, reading) for code in CODES}
+
+
+def path_target(at_out, through_path, target=TARGET):
+    """The path reading of a part whose overshoot at out is exactly target.
+
+    Interpolates the path readings linearly against the readings at out, between the
+    two codes whose readings at out bracket the target.
+    """
+    try:
+        out = [float(at_out[code]) for code in CODES]
+        path = [float(through_path[code]) for code in CODES]
+    except (KeyError, TypeError, ValueError) as error:
+        raise measure.MeasurementError(f"path target: need both readings at codes 0 to 7 ({error})") from error
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(path))):
+        raise measure.MeasurementError("path target: a reading is not finite")
+    if np.any(np.diff(out) <= 0):
+        raise measure.MeasurementError("path target: the overshoot at out must rise with the code")
+    if not out[0] <= target < out[-1]:
+        raise measure.MeasurementError(f"path target: {target} lies outside the overshoots at out")
+    code = max(each for each in CODES if out[each] <= target)
+    share = (target - out[code]) / (out[code + 1] - out[code])
+    return path[code] + share * (path[code + 1] - path[code])
 
 
 def _bracket_checked(overshoots, peakings):

@@ -35,6 +35,21 @@ def test_overshoot_of_falling_step_has_the_same_size():
     assert measure.overshoot(time, falling, 0.5e-9, 1e-9) == pytest.approx(0.163, abs=0.003)
 
 
+def test_step_swing_of_a_falling_step_is_negative():
+    time = np.linspace(0, 5e-9, 5001)
+    value = 0.7 - 0.004 * (time >= 0.5e-9) * (1 - np.exp(-(time - 0.5e-9) / 100e-12))
+    assert measure.step_swing(time, value, 0.5e-9, 1e-9) == pytest.approx(-0.004, rel=1e-6)
+    assert measure.step_swing(time, 2 * value, 0.5e-9, 1e-9) == pytest.approx(-0.008, rel=1e-6)
+
+
+def test_step_swing_without_a_settled_tail_fails():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasurementError):
+        measure.step_swing(time, np.ones_like(time), 0.5e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.step_swing(time, np.full_like(time, np.nan), 0.2e-9, 0.2e-9)
+
+
 def test_overshoot_of_first_order_step_is_zero():
     time = np.linspace(0, 5e-9, 5001)
     value = np.where(time < 0.5e-9, 0, 1 - np.exp(-(time - 0.5e-9) / 0.1e-9))
@@ -251,6 +266,25 @@ def test_target_with_garbled_tables_fails():
         trim.peaking_at(0.15, LINEAR_RISE, GROWING_PEAKING)
     with pytest.raises(MeasurementError):
         trim.peaking_at(-0.01, LINEAR_RISE, GROWING_PEAKING)
+
+
+def test_path_target_maps_the_target_between_the_bracketing_codes():
+    # the path reads 0.9 of the step's overshoot at code 3 and 0.8 at code 4
+    at_out = dict(enumerate([0.01, 0.03, 0.05, 0.08, 0.11, 0.13, 0.15, 0.17]))
+    through_path = {code: value * (0.9 if code <= 3 else 0.8) for code, value in at_out.items()}
+    assert trim.path_target(at_out, through_path, 0.09) == pytest.approx(0.072 + (0.088 - 0.072) / 3)
+    assert trim.path_target(at_out, through_path, 0.08) == pytest.approx(0.072)
+
+
+def test_path_target_with_garbled_readings_fails():
+    with pytest.raises(MeasurementError):
+        trim.path_target(LINEAR_RISE, {0: 0.01}, 0.05)
+    with pytest.raises(MeasurementError):
+        trim.path_target(LINEAR_RISE, {**LINEAR_RISE, 2: math.nan}, 0.05)
+    with pytest.raises(MeasurementError):
+        trim.path_target({**LINEAR_RISE, 4: 0.01}, LINEAR_RISE, 0.05)
+    with pytest.raises(MeasurementError):
+        trim.path_target(LINEAR_RISE, LINEAR_RISE, 0.5)
 
 
 # missing or garbled input

@@ -1,0 +1,1 @@
+"""Real-number model of habfcg and the fit of its parameters."""

@@ -29,6 +29,7 @@ sim:
 plots:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	$(SIGNOFF) sim $(BUDGET_CONFIG) budget_noise --corner tt,ff_hot --out $(BUDGETS)/noise
 	$(PYTHON) doc/plots.py
 	$(PYTHON_EXE) layout/tia_core.py
 	$(PYTHON_EXE) layout/plot.py
@@ -38,7 +39,7 @@ CROSSINGS := ss_cold_low_rc ff_hot_high_rc ff_hot_low_supply ss_cold_high_supply
 .PHONY: crossings
 crossings:
 	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim crossings/habfcg_crossings.toml dc startup trim loop_sink loop_level --corner $$corner \
+	  $(SIGNOFF) sim crossings/habfcg_crossings.toml dc startup trim loop_sink loop_level observation --corner $$corner \
 	    --samples 0 --out build/crossings/$$corner -j $(or $(JOBS),2); \
 	done
 	$(PYTHON) crossings/table.py build/crossings doc/notes/crossings.md
@@ -50,3 +51,13 @@ clean:
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/tia_core.py
+
+# the datasheet's gain and noise budgets, outside CI; rewrites doc/budgets.md
+BUDGET_CONFIG := doc/budgets.toml
+BUDGETS := build/budgets
+.PHONY: budgets
+budgets:
+	$(SIGNOFF) sim $(BUDGET_CONFIG) budget_gain ac --corner tt,ff_cold --samples 0 --out $(BUDGETS)/gain -j $(or $(JOBS),2)
+	$(SIGNOFF) sim $(BUDGET_CONFIG) budget_noise --corner tt,ff_hot --schematic --out $(BUDGETS)/noise_schematic -j $(or $(JOBS),2)
+	$(SIGNOFF) sim $(BUDGET_CONFIG) budget_noise --corner tt,ff_hot --out $(BUDGETS)/noise -j $(or $(JOBS),2)
+	$(PYTHON) doc/budgets.py $(BUDGETS) doc/budgets.md

@@ -73,13 +73,14 @@ the plan, and the row, unit case or run that covers it now. No limit was eased.
        +80 % across codes and shows no overshoot.
      - medium
      - Yin(s) carries the fitted x and y poles, and the comparison covers all eight codes.
-     - row model_bandwidth (model not built yet, listed as pending)
+     - row model_bandwidth, printed at all eight codes
    * - 9
      - A bandwidth taken from one noisy model step scatters by 6 to 9 %, so the 10 % row can
        fail by chance.
      - medium
      - The model's bandwidth comes from its noiseless frequency response.
-     - row model_bandwidth (pending); the bandwidth unit cases with a known filter
+     - row model_bandwidth; the model testbench's known single pole; the bandwidth unit
+       cases with a known filter
    * - 10
      - CPU time was undercounted at 70 to 110 minutes against a 30 minute aim.
      - medium
@@ -120,7 +121,7 @@ the plan, and the row, unit case or run that covers it now. No limit was eased.
      - medium
      - Noise is injected over the model's whole bandwidth with the transistors' .noise
        density, and the eye is taken over 1016 bits with a fixed seed.
-     - row model_eye (stretch, pending)
+     - row model_eye (stretch)
    * - 16
      - The transistor eye row could not fail: a first-order 0.4 GHz amplifier still scores
        82 % against a 50 % bar.
@@ -140,7 +141,7 @@ the plan, and the row, unit case or run that covers it now. No limit was eased.
      - low
      - The model and datasheet use the corrected denominator
        gm + s(Cgs + CL) + s^2 R Cgs CL; the target comes from simulation.
-     - row model_bandwidth (pending)
+     - row model_bandwidth; the model testbench's known zero and pole pair
    * - 19
      - A fixed 10 uA source in the bench photodiode would add under a step or a PRBS.
      - low
@@ -149,7 +150,7 @@ the plan, and the row, unit case or run that covers it now. No limit was eased.
 
 A second reading of the plan against the specification, again without simulation, added
 the cases below. Cases 20 and 21 were run on the first circuit before they were entered
-here. Case 22 concerns a part that is not built yet.
+here. Case 22 was fixed later by the test path.
 
 .. list-table::
    :header-rows: 1

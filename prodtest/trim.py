@@ -6,16 +6,16 @@ import numpy as np
 
 from . import measure, spice
 
-# Overshoot targets, as fractions. Production trim reads the step through the test path,
-# with PATH_TARGET; the rule at out in mission mode, with TARGET, is the reference that the
-# path must agree with, and the model's trim uses it too. PATH_TARGET is the path reading,
-# at tt and a 1.0 pF tester, of a part whose overshoot at out is exactly TARGET, taken
-# between codes 3 and 4 of the extracted tt run (path_target_pct of the trim bench).
-# TARGET is chosen so that PATH_TARGET sits in the middle of the path readings between
-# code 3 and code 4 over tt, ss, ff and the two crossings of passives against transistors,
-# with testers of 0.7 to 1.3 pF (8.27 to 9.09 %, observation bench). At out it lies
-# between 8.56 and 10.18 %, so code 3 is kept at every corner there too, and well under the
-# highest target that the peaking budget allows (target_limit_pct, lowest 11.6 % at ff_cold).
+# Overshoot targets, as fractions. Production trim reads the step through the test path
+# against PATH_TARGET. The rule at out in mission mode, against TARGET, is the reference
+# that the path must agree with, and the model's trim uses it too. PATH_TARGET is the path's
+# reading, at tt and a 1.0 pF tester, of a part whose overshoot at out is exactly TARGET,
+# taken between codes 3 and 4 of the extracted tt run (path_target_pct of the trim bench).
+# TARGET is chosen so that PATH_TARGET sits in the middle of the path readings between code
+# 3 and code 4 (8.27 and 9.09 % at worst over tt, ss, ff and the two crossings of passives
+# against transistors, with testers of 0.7 to 1.3 pF, observation bench). At out, code 3
+# reads at most 8.56 % and code 4 at least 10.18 % at the corners, and the highest target
+# that the peaking budget allows is 11.4 % at ff_cold (target_limit_pct, CI run of c5e57f7).
 TARGET = 0.092
 PATH_TARGET = 0.0865
 

@@ -7,7 +7,8 @@ feedforward common-gate (FCG) TIA after "Feedforward common-gate transimpedance 
 circuit based on a CMOS active inductor in parallel" (Infrared and Laser Engineering, 2022,
 Sections 1 and 2). Both of its common-source stages are loaded by an lvt NMOS active
 inductor, and the gate resistor of the output inductor is a 3-bit res_high_po trim array
-whose code is set at pins by a production-test procedure that reads the step overshoot.
+whose code is set at pins by a production-test procedure that reads the step overshoot
+through an on-chip test path to the pad tout. doc/datasheet.md is the datasheet.
 
 ```
           vdd              vdd                      vdd
@@ -20,6 +21,8 @@ whose code is set at pins by a production-test procedure that reads the step ove
       M4 sink (gate from x through an RC filter)
       |
      vss          bias: beta multiplier with start-up, sources icore (tia_core) and ibuf (buffer)
+
+          out -- switch (ten) -- pfet pre-driver -- lvt follower -- tout (test pad), test_buffer
 ```
 
 Every DC level is set from ground rather than hung from vdd. The two AC couplings (Cy into
@@ -33,81 +36,68 @@ which is also the finger of M3, and the ten sink fingers average their mismatch 
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit 6262dcb
-(2026-12-22), in which `signoff run signoff/tia_core.toml` ended in SIGNOFF PASS and
-`signoff run signoff/habfcg.toml` in SIGNOFF OPEN (the model is not built yet). In every
-bench tia_core is simulated from its extracted layout (capacitance only, with M5's well
-junction added at o), while bias and buffer are simulated from their schematics. signoff's
-table calls such a run "on the schematic" because two of the three blocks have no layout.
-The Source column says which block carries the figure. Rows marked stretch gate nothing.
+Every figure below was made by `bash .ci/run` on a clean clone of commit c5e57f7
+(2026-12-22), in which `signoff run signoff/tia_core.toml` and `signoff run
+signoff/habfcg.toml` both ended in SIGNOFF PASS. Only SIGNOFF PASS is signed off, so every
+row below stands signed off. In every bench tia_core is simulated from its extracted layout
+(capacitance only, with M5's well junction added at o), while bias, buffer and test_buffer
+are simulated from their schematics. signoff's table calls such a run "on the schematic"
+because three of the four blocks have no layout. The Source column says which block
+carries the figure. Rows marked stretch gate nothing.
 
 | Row | Limit | tt | Worst of five corners | Source |
 |---|---|---|---|---|
 | transimpedance at 10 MHz, every code | ≥ 52 dBΩ | 58.6 dBΩ | 56.4 dBΩ (ff_cold) | extracted core |
 | bandwidth after trim | ≥ 1.2 GHz | 2.82 GHz | 2.09 GHz (ss_hot) | extracted core |
 | bandwidth after trim (stretch) | ≥ 1.6 GHz | 2.82 GHz | 2.09 GHz (ss_hot) | extracted core |
-| peaking after trim | ≤ 1.5 dB | 0.44 dB | 0.71 dB (ff_cold) | extracted core |
-| peaking at the untrimmed code 4 (reported) | none | 0.68 dB | 1.05 dB (ff_cold) | extracted core |
+| peaking after trim | ≤ 1.5 dB | 0.42 dB | 0.69 dB (ff_cold) | extracted core |
+| peaking at the untrimmed code 4 (reported) | none | 0.66 dB | 1.03 dB (ff_cold) | extracted core |
 | input-referred noise, 1 MHz to 1.2 GHz, after trim | ≤ 1.0 µA | 0.592 µA | 0.678 µA (ff_hot) | extracted core |
 | output DC level, every code | 0.3 to 1.1 V | 0.656 V | 0.639 to 0.688 V | schematic buffer |
 | output level, lowest and highest over codes, 3σ of 30 samples | 0.3 to 1.1 V | 0.636 to 0.677 V | 0.620 to 0.711 V | schematic buffer |
-| power | ≤ 10 mW (tt) | 4.10 mW | | extracted core, schematic bias and buffer |
+| power | ≤ 10 mW (tt) | 4.10 mW | | extracted core, schematic bias, buffer and test path |
 | eye opening, whole circuit from power-up (typical) | ≥ 85 % | 97.9 % | | whole circuit |
 | eye opening, whole circuit from power-up | ≥ 85 % | 97.9 % | 97.1 % (ff_cold) | whole circuit |
 | phase margin of the FCG loop, every code | ≥ 45° | 80.6° | 79.9° (ff_hot) | extracted core |
 | start-up, 10 ns and 100 µs ramps | ≤ 5 µs | 0.14 µs | 0.35 µs (ss_cold, 10 ns) | schematic bias |
-| model bandwidth against the transistors | ≤ 10 % | not built | | model (pending) |
-| model eye opening (stretch) | ≥ 60 % | not built | | model (pending) |
+| model bandwidth against the transistors, every code | ≤ 10 % | 4.9 % | 5.9 % (ss_hot) | model |
+| model eye opening (stretch) | ≥ 60 % | 74.5 % | 68.8 % (ff_hot) | model |
 
-The project adds rows of its own, held the same way. The trim rows run at ff_cold, which
-has the largest peaking step, and at ss_hot, which has the lowest bandwidth.
-
-| Row | Limit | tt | Worst | Source |
-|---|---|---|---|---|
-| transimpedance at 10 MHz, lowest code, 3σ of 30 samples | ≥ 52 dBΩ | 57.9 dBΩ | 55.5 dBΩ (ff_cold) | extracted core |
-| noise at code 7, 3σ of 30 samples | ≤ 1.0 µA | 0.616 µA | 0.699 µA (ff_hot) | extracted core |
-| x − in, 3σ of 30 samples | ≥ 0.25 V | 0.584 V | 0.494 V (ff_hot) | extracted core |
-| peaking after trim, 3σ of 30 samples | ≤ 1.5 dB | | 1.07 dB (ff_cold) | extracted core |
-| bandwidth after trim, 3σ of 30 samples | ≥ 1.2 GHz | | 2.00 GHz (ss_hot) | extracted core |
-| kept code, 3σ of 30 samples | 0.5 to 6.5 | | 1.65 to 5.42 (ss_hot) | extracted core |
-| phase margin of the sink loop | ≥ 45° | 87.9° | 86.9° (ff_cold) | extracted core |
-| phase margin of the buffer's level loop | ≥ 45° | 82.3° | 80.9° (ff_hot) | schematic buffer |
-| reference current after the ramp over its steady-supply value | 0.98 to 1.02 | 1.000 | 1.000 | schematic bias |
-| drift of out in the 400 ns before the PRBS record | ≤ 0.5 mV | 0.001 mV | 0.025 mV (ss_hot) | whole circuit |
-| x − in of the core alone at code 4 (signoff/tia_core.toml) | ≥ 0.25 V | 0.686 V | 0.537 V (ff_hot) | extracted core |
-
-Production trim keeps code 3 at every corner (overshoot target 10.5 %). At tt the DC levels
-are in = 0.33 V, x − in = 0.61 V and o − in = 0.70 V. The plots below come from `make plots`
-(doc/plots.py draws the first three from the tt runs of the trim and function benches on the
-extracted core at commit 6262dcb, and layout/plot.py draws the layout).
+The project's own rows, the mismatch runs and the test path's rows are in the datasheet's
+results table. Production trim keeps code 3 at every corner, through the test path as at out.
+At tt the DC levels are in = 0.33 V, x − in = 0.61 V and o − in = 0.69 V. The plots below
+come from `make plots` (doc/plots.py draws the first four from the tt runs of the trim and
+function benches and from the noise budget's runs, on commit c5e57f7, and layout/plot.py
+draws the layout).
 
 ![Transimpedance at every code, tt](doc/transimpedance_tt.png)
 ![Steps at every code, tt](doc/steps_tt.png)
 ![Eye at tt](doc/eye_tt.png)
+![Input-referred noise density](doc/noise_density.png)
 ![Layout of tia_core](doc/tia_core_layout.png)
 
-Not yet built, and listed in signoff/pending: the real-number model and its planted fault,
-the on-chip observation path for production test, and the datasheet. The wiring on in
-misses the plan's budget and is listed there too.
+habfcg holds no logic (the trim code and ten are set at pins by the tester), so it has no logic testbench or flow.
 
 ### Crossings
 
-`make crossings` runs the dc, startup, trim and slow-loop benches at the five crossings of
-the specification's ranges that the locked corners leave out (ss at −40 °C with low R and C,
-ff at 85 °C with high R and C, ff at 85 °C and 1.62 V, ss at −40 °C and 1.98 V, ff at −40 °C
-and 1.62 V with high R and C), from crossings/habfcg_crossings.toml, outside CI. On the
-extracted core at commit f2e2d4c every row was met at every crossing, and none came within
-0.2 dB of a limit. The highest peaking after trim was 0.65 dB, at ss, −40 °C and 1.98 V.
-doc/notes/crossings.md holds the table.
+`make crossings` runs the dc, startup, trim, slow-loop and observation benches at the five
+crossings of the specification's ranges that the locked corners leave out (ss at −40 °C with
+low R and C, ff at 85 °C with high R and C, ff at 85 °C and 1.62 V, ss at −40 °C and 1.98 V,
+ff at −40 °C and 1.62 V with high R and C), from crossings/habfcg_crossings.toml, outside CI.
+On commit c5e57f7 every row was met at every crossing, and none came within 0.2 dB of a
+limit. The highest peaking after trim was 0.63 dB, at ss, −40 °C and 1.98 V, and the code
+through the test path equalled the code at out at every crossing. doc/notes/crossings.md
+holds the table.
 
 ### CPU time
 
-The CI run of commit 6262dcb took 35.5 CPU minutes (5.1 minutes on 8 cores). Of that, the
-two configurations' checks took 265 s of wall time for the habfcg rows, 13 s for its fault,
-and about 10 s for the drawn core. The mismatch runs (30 samples at five corners of the dc,
-ac and noise benches, and at two corners of the lean trim bench) are most of it. One sample
-of the lean trim bench took 15 CPU seconds on the extracted core (60 samples at ff_cold and
-ss_hot, six at a time), against 21 CPU seconds for one tt run of the full trim bench.
+The CI run of commit c5e57f7 took 57.1 CPU minutes (55.8 user and 1.3 system), 9.7 minutes
+on 8 cores, within the 60 CPU minutes budgeted. Of the wall time, the habfcg rows took
+408 s, its two faults 138 s, and the drawn core's checks about 10 s. The mismatch runs (30
+samples at five corners of the dc, ac and noise benches, and at two corners of the lean
+trim bench) and the model bench (about 80 CPU seconds a corner, run again at five corners by
+its fault) are most of it. The observation bench takes about 60 CPU seconds a corner and
+runs at three.
 
 ## Use
 
@@ -117,7 +107,8 @@ ss_hot, six at a time), against 21 CPU seconds for one tt run of the full trim b
 | `make layout` | draws build/gds/tia_core.gds with layout/tia_core.py |
 | `make sim` | the whole circuit at tt from power-up: production trim, then a PRBS7 eye; prints the kept code, the output level and the eye opening |
 | `make crossings` | the crossing runs, written to doc/notes/crossings.md |
-| `make plots` | the README's plots; needs matplotlib |
+| `make budgets` | the datasheet's gain and noise budgets, written to doc/budgets.md by doc/budgets.py |
+| `make plots` | the README's and the datasheet's plots; needs matplotlib |
 
 `bash .ci/run` installs what the checks use and runs `make check`.
 
@@ -130,17 +121,19 @@ ss_hot, six at a time), against 21 CPU seconds for one tt run of the full trim b
 | SKY130 PDK under `$PDK_ROOT` | device models, loaded by corner through signoff, and Magic's device generator |
 | KLayout's Python module (`$PYTHON_EXE`) | layout/tia_core.py and layout/plot.py |
 | Magic and netgen | the device generator that the layout script calls, and signoff's DRC, extraction and LVS |
+| Icarus Verilog 13 (iverilog, vvp) | the real-number model and its self-checking testbench |
 | Python 3 with numpy and pytest | production trim, the project's measurements and their unit tests (installed by .ci/run in a virtual environment) |
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| habfcg | circuits/habfcg.spice | vdd vss in out trim2 trim1 trim0 |
+| habfcg | circuits/habfcg.spice | vdd vss in out trim2 trim1 trim0 ten tout |
 | tia_core | circuits/tia_core.spice | vdd vss in o y yc sink sinkg trim2 trim1 trim0 icore |
 | trim_array | circuits/trim_array.spice | hi lo trim2 trim1 trim0 vdd vss |
 | buffer | circuits/buffer.spice | vdd vss in out ibuf level level_gate |
 | bias | circuits/bias.spice | vdd vss icore ibuf |
+| test_buffer | circuits/test_buffer.spice | vdd vss in out ten |
 
 Three loops are brought out as pairs of ports and joined at the top level, so that the loop
 benches can place a probe in each with the loop closed: y and yc (the FCG loop), sink and
@@ -154,9 +147,10 @@ the kit's generator in Magic, cached under build/layout/, and copied into the ce
 script wires them with explicit paths. Matched groups sit in rows with their replicas in the
 middle and dummies at the ends, M5 has its own deep n-well beside M1's drains, the trim units
 are drawn alike side by side, and the long filter and bias resistors are straight segments
-in series. The cell is 113.8 × 106.4 µm (12,108 µm² in the CI run of 6262dcb). signoff/tia_core.toml checks it with both DRC decks,
-matches it against circuits/tia_core.spice, extracts its capacitance and holds one row on the
-core alone.
+in series, and in runs on a track across each of the three device rows. The cell is
+113.8 × 105.4 µm (11,994 µm², layout of commit d75aa09). signoff/tia_core.toml checks it with
+both DRC decks, matches it against circuits/tia_core.spice, extracts its capacitance and
+holds one row on the core alone.
 
 Magic extracts M5's p-well to deep n-well junction at a third of the kit's pw2dn figure, so
 the junction is added at o in circuits/habfcg.spice, outside the drawn cell, at 14.2 fF for
@@ -164,16 +158,16 @@ the drawn well of 24.58 µm² and 23.42 µm of edge. It is a capacitor scaled by
 process factor for that junction, because the kit's element stalls transients (see the note
 on the well junction's series resistance). The follower's well at out is added the same way
 in the buffer. The wiring beyond the devices' own capacitance was measured once, outside CI,
-by extracting the cell of commit b015f67 with and without its wires (see the note on the
+by extracting the layout of commit d75aa09 with and without its wires (see the note on the
 wiring capacitance):
 
 | Net | Wiring | Budget |
 |---|---|---|
-| o | 8.2 fF | 10 fF |
-| yg | 2.9 fF | 15 fF |
-| x | 9.6 fF | 10 fF |
-| y | 5.7 fF | 10 fF |
-| in | 18.2 fF | 15 fF (missed, listed in signoff/pending) |
+| o | 7.3 fF | 10 fF |
+| yg | 3.2 fF | 15 fF |
+| x | 7.6 fF | 10 fF |
+| y | 5.3 fF | 10 fF |
+| in | 10.5 fF | 15 fF |
 
 ## Planted faults
 
@@ -183,6 +177,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|
 | fault_circuit | the start-up kick device's gate tied to its source | row startup_current |
 | fault_layout | M5's deep n-well left out of the layout, so its p-well joins the substrate | LVS of signoff/tia_core.toml |
+| fault_circuit_model | the buffer's coupling capacitor drawn 2.2 µm square instead of 22 µm (about 10 fF for 1 pF), so the follower's gate takes a fraction of o | row model_transimpedance: the model's fitted buffer gain falls and its transimpedance with it |
 
 ## Production trim
 
@@ -193,29 +188,65 @@ segment (xrf, 2.1 µm of res_high_po_2p85) at M5's gate end sets where the range
 The trim runs at test conditions, that is the corner's process and passives at 1.8 V and
 27 °C, because a part keeps the code it got on the tester. A photocurrent step from 0 to
 20 µA (50 ps edge, 1 ps maximum step, fixed tolerances) is applied at codes 0, 1, 2 and up,
-the overshoot (peak − final)/(final − initial) is read at out, and the last code whose
-overshoot is at most the target is kept. The scan stops at the first code above the target.
-trim_ok reads 0 when code 0 is already above the target (code 0 is kept), and when code 7 is
-kept with its overshoot more than its own step (from code 6) under the target, since the
-range has then run out. Every after-trim figure is taken at the corner's own supply and
-temperature with the kept code. The rule lives in prodtest/trim.py and every after-trim bench
-calls it unchanged. The lean trim bench of the mismatch rows (benches/trim_lean.py) keeps
-one ngspice session open and steps only as far as the rule asks.
+the overshoot (peak − final)/(final − initial) is read at the tester through the test path,
+and the last code whose overshoot is at most the target is kept. The scan stops at the first
+code above the target. trim_ok reads 0 when code 0 is already above the target (code 0 is
+kept), and when code 7 is kept with its overshoot more than its own step (from code 6) under
+the target, since the range has then run out. Every after-trim figure is taken at out in
+mission mode (ten low), at the corner's own supply and temperature, with the kept code. The
+rule lives in prodtest/trim.py and every after-trim bench calls it unchanged. The lean trim
+bench of the mismatch rows (benches/trim_lean.py) keeps one ngspice session open and steps
+only as far as the rule asks.
+
+The rule has two targets. The one at out (9.2 %) is the reference that the path must agree
+with, and the model's trim uses it. The one through the path (8.65 %) is the path's reading,
+at tt with a 1.0 pF tester, of a part whose overshoot at out is exactly 9.2 %. Between codes
+3 and 4 the path reads 7.23 to 8.27 % and 9.09 to 10.50 % over tt, ss, ff and both
+crossings of passives against transistors, with testers of 0.7 to 1.3 pF (observation bench
+on the circuit of commit 9ef4418), so 8.65 % leaves at least 0.38 of a point either way. At out it lies 0.85 of a point above code 3 at tt and
+1.7 below code 4. The observation bench checks at tt, ss and ff that the code through the
+path equals the code at out with each tester.
 
 Under mismatch the trimmed parts spread evenly over the one code step below the peaking of a
 part trimmed exactly to the target, so their mean plus 3σ is that peaking plus 0.37 of the
-step's peaking. The target is set so that this stays at or below 1.2 dB at every corner. The
-trim bench prints the highest such target (target_limit_pct) at each corner. On the extracted
-core, at commit 6262dcb, it is 14.25 % at tt, 14.93 % at ss_cold, 15.88 % at ss_hot, 11.61 % at
-ff_cold and 14.77 % at ff_hot. The target is 10.5 %, below the ff_cold limit, and xrf puts it
-between the tt overshoots of codes 3 and 4 (8.70 % and 11.27 %), 0.7 of the way up, so that
-the kept code of a 3σ part stays clear of both ends. The sink loop droops the step by about
-1 % within the 5 ns window and the target includes it, so a tester must space its steps by
-20 µs or more so that each starts settled.
+step's peaking. The target must keep this at or below 1.2 dB at every corner, and the trim
+bench prints the highest target that does (target_limit_pct). In the CI run of c5e57f7 it is
+14.0 % at tt, 14.7 % at ss_cold, 15.5 % at ss_hot, 11.4 % at ff_cold and 14.5 % at ff_hot,
+all above 9.2 %. At 3σ of 30 samples the kept code stays within 0.92 to 5.68 and the peaking
+after trim under 0.85 dB. The sink loop droops the step by about 1 % within the 5 ns window
+and the target includes it, so a tester must space its steps by 20 µs or more so that each
+starts settled.
 
-Note that the tester cannot load out as the bench reads it. The on-chip path through which
-production test observes out is not designed yet, and it stands in signoff/pending. Once it
-exists, its load belongs in the trim bench and the target must be set through it.
+## Test path
+
+test_buffer carries out to the pad tout while ten is high. An nmos switch (8 µm) connects out
+to a 30 µm pfet follower with a 570 Ω load, which lifts the level by its gate-source voltage,
+and a 150 µm lvt follower with a 570 Ω sink drives the pad. Every current runs through a
+switch on ten, so in mission mode the path draws only leakage (5 nA at ff_hot), hangs 4.1
+to 4.8 fF on out and leaves out's level where it was. In test mode it draws 3.3 mW at tt
+(7.4 mW for the IP), reads the step at about a quarter of its size at the tester's 50 Ω,
+and lowers out's own overshoot by at most 0.10 of a point at the corners.
+
+A tester's DC block charges to tout's mission-mode level (about 1.7 V) while ten is low,
+and only the path's sink pulls it down once ten rises. The first step must therefore wait
+400 µs after ten rises for a 100 nF block, and ten times as long for 1 µF (row
+test_entry_wait).
+
+## Model
+
+model/habfcg_model.sv is a real-number SystemVerilog model (Icarus Verilog) of the front end
+with its bench photodiode. It integrates the photodiode, bond wire and input node with
+Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries the x and y poles,
+then M5's stage with the corrected impedance (1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL)
+and its gate resistance per code, the buffer pole and the output level. Input-referred noise
+comes from seeded random numbers shaped like the transistors' .noise density (white plus a
+part rising with f²) over the model's whole bandwidth. The model bench (benches/model.py)
+runs block benches on the transistors at the corner, with the loop opened at y and yc,
+fits the parameters (model/fit.py), runs the model and compares its noiseless bandwidth with
+the transistors' at all eight codes. Its own production trim reads 64 averaged noisy steps
+with the rule of prodtest/trim.py and the target at out. model/habfcg_model_tb.sv checks the
+model against a known pole, a known zero and pole pair and the DC level at every code, and
+fails on any unknown or NaN output.
 
 ## Bench photodiode
 
@@ -223,17 +254,21 @@ benches/photodiode.spice holds the bench's photodiode: a current source with 200
 10 µS and 20 Ω, returned to vdd, behind a 1 nH bond wire with a Q of 30 at 1.2 GHz
 (0.251 Ω) and a 60 fF pad. Its photocurrent is a drive voltage in microamperes (10 µA DC by
 default, replaced by a step or a PRBS). Note that the 10 µS shunt also carries about 15 µA
-of DC into in, since in sits about 1.5 V below vdd.
+of DC into in, since in sits about 1.5 V below vdd. The same file holds the limiting
+amplifier's 150 fF input and the tester's input at tout: a probe and pad of 1.0 pF (0.7 to
+1.3 pF in the observation bench), AC-coupled through 100 nF into 50 Ω. Every bench drives
+ten through 1 kΩ, low unless the bench is in test mode, like the trim pins.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks and the command benches (trim, trim_lean, function) |
+| benches/ | ngspice decks and the command benches (trim, trim_lean, function, observation, model) |
 | prodtest/ | production trim and the measurements (overshoot, bandwidth, peaking, eye) |
+| model/ | the real-number model, its runs and testbench, and its parameter fit |
 | layout/ | the layout script of tia_core and its plot |
 | crossings/ | the crossing configuration and the script that writes its table |
 | signoff/ | the configurations, the copy of the locked limits and the open items |
 | tests/ | unit tests of the measurements, and faults/ with the planted faults |
-| doc/ | the design review table, design notes and plots |
+| doc/ | the datasheet, the design review table, the budgets and their script, design notes and plots |

@@ -3,8 +3,10 @@
 .include ../circuits/habfcg.spice
 .include photodiode.spice
 
-* ten rises at 1 us and the step comes 400 us later, the procedure's wait for the bench
-* tester's 100 nF block (prodtest/trim.py, TEN_WAIT); the record's times below follow from them
+* ten rises at 1 us and the step comes 400 us later. A tester's DC block charges to tout's
+* mission-mode level (about 1.7 V) and only the path's sink pulls it down once ten rises, so
+* production test waits six time constants of the sink and 50 ohm: 400 us for the bench
+* tester's 100 nF. The record's times below follow from these two.
 .param entry=1u wait=400u
 .param step={entry + wait}
 

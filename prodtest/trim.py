@@ -19,12 +19,6 @@ from . import measure, spice
 TARGET = 0.092
 PATH_TARGET = 0.0865
 
-# A tester's DC block charges to tout's mission-mode level, about 1.7 V, and only the
-# path's sink resistor pulls it down to the test-mode level once ten rises, so the path
-# reads nothing for tens of microseconds. The first step must wait this long for a block of
-# 100 nF (6 time constants of the sink and 50 ohm), and 10 times as long for 1 uF.
-TEN_WAIT = 400e-6
-
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8
 TEST_TEMP = 27

@@ -92,12 +92,19 @@ holds the table.
 ### CPU time
 
 The CI run of commit c5e57f7 took 57.1 CPU minutes (55.8 user and 1.3 system), 9.7 minutes
-on 8 cores, within the 60 CPU minutes budgeted. Of the wall time, the habfcg rows took
-408 s, its two faults 138 s, and the drawn core's checks about 10 s. The mismatch runs (30
-samples at five corners of the dc, ac and noise benches, and at two corners of the lean
-trim bench) and the model bench (about 80 CPU seconds a corner, run again at five corners by
-its fault) are most of it. The observation bench takes about 60 CPU seconds a corner and
-runs at three.
+on 8 cores, within the 60 CPU minutes budgeted in the plan. The CI run of commit 2b44b7e, on
+a freshly started machine, took 61.3 CPU minutes (59.8 user and 1.4 system) and 10.6 minutes
+on 8 cores: 2 % over that budget, with the specification's aim of 30 minutes met. The two
+commits run the same circuits and benches (the commits between them change comments, docs
+and plots); no cause of the difference was isolated. Of the wall time of 2b44b7e's run, the
+habfcg rows took 438 s, its two faults 161 s, and the drawn core's checks about 10 s. The
+mismatch runs (30 samples at five corners of the dc, ac and noise benches, and at two
+corners of the lean trim bench) and the model bench are most of it. The model bench run
+alone at tt on commit 2b44b7e took 75 CPU seconds: 23 s for the eight step transients on the
+transistors that give the code it is compared with, 22 s for the block runs that give its
+parameters, 17 s for its 64 averaged noisy steps at eight codes and 11 s for its eye. It
+runs at five corners, and again at five for its fault. The observation bench takes about 60
+CPU seconds a corner and runs at three.
 
 ## Use
 

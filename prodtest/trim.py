@@ -175,33 +175,31 @@ def path_target(at_out, through_path, target=TARGET):
     Interpolates the path readings linearly against the readings at out, between the
     two codes whose readings at out bracket the target.
     """
-    try:
-        out = [float(at_out[code]) for code in CODES]
-        path = [float(through_path[code]) for code in CODES]
-    except (KeyError, TypeError, ValueError) as error:
-        raise measure.MeasurementError(f"path target: need both readings at codes 0 to 7 ({error})") from error
-    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(path))):
-        raise measure.MeasurementError("path target: a reading is not finite")
-    if np.any(np.diff(out) <= 0):
-        raise measure.MeasurementError("path target: the overshoot at out must rise with the code")
-    if not out[0] <= target < out[-1]:
-        raise measure.MeasurementError(f"path target: {target} lies outside the overshoots at out")
-    code = max(each for each in CODES if out[each] <= target)
-    share = (target - out[code]) / (out[code + 1] - out[code])
+    out, path = _rising_pair(at_out, through_path, "path target", "the overshoot at out")
+    code, share = _bracket(out, target, "path target", "the overshoots at out")
     return path[code] + share * (path[code + 1] - path[code])
 
 
-def _bracket_checked(overshoots, peakings):
+def _rising_pair(rising, other, what, name):
+    """Two figures at codes 0 to 7 as lists; every value finite and the first one rising."""
     try:
-        rise = [float(overshoots[code]) for code in CODES]
-        peak = [float(peakings[code]) for code in CODES]
+        first = [float(rising[code]) for code in CODES]
+        second = [float(other[code]) for code in CODES]
     except (KeyError, TypeError, ValueError) as error:
-        raise measure.MeasurementError(f"target: need overshoot and peaking at codes 0 to 7 ({error})") from error
-    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(peak))):
-        raise measure.MeasurementError("target: an overshoot or peaking is not finite")
-    if np.any(np.diff(rise) <= 0):
-        raise measure.MeasurementError("target: the overshoot must rise with the code")
-    return rise, peak
+        raise measure.MeasurementError(f"{what}: need both figures at codes 0 to 7 ({error})") from error
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise measure.MeasurementError(f"{what}: a figure is not finite")
+    if np.any(np.diff(first) <= 0):
+        raise measure.MeasurementError(f"{what}: {name} must rise with the code")
+    return first, second
+
+
+def _bracket(rise, target, what, name):
+    """(code, share): the last code at or under target and the share of the way to the next."""
+    if not rise[0] <= target < rise[-1]:
+        raise measure.MeasurementError(f"{what}: {target} lies outside {name}")
+    code = max(each for each in CODES if rise[each] <= target)
+    return code, (target - rise[code]) / (rise[code + 1] - rise[code])
 
 
 def peaking_at(target, overshoots, peakings):
@@ -210,11 +208,8 @@ def peaking_at(target, overshoots, peakings):
     top interpolates peaking against overshoot between the kept code and the next one,
     and step is the peaking between those two codes.
     """
-    rise, peak = _bracket_checked(overshoots, peakings)
-    if not rise[0] <= target < rise[-1]:
-        raise measure.MeasurementError(f"target: {target} lies outside the overshoots of codes 0 to 7")
-    code = max(each for each in CODES if rise[each] <= target)
-    share = (target - rise[code]) / (rise[code + 1] - rise[code])
+    rise, peak = _rising_pair(overshoots, peakings, "target", "the overshoot")
+    code, share = _bracket(rise, target, "target", "the overshoots of codes 0 to 7")
     step = peak[code + 1] - peak[code]
     return peak[code] + share * step, step
 
@@ -226,7 +221,7 @@ def highest_target(overshoots, peakings, budget=PEAKING_BUDGET_DB):
     first target at which it reaches the budget is returned. Where it never does, the
     overshoot of code 7 is returned, which bounds the answer from below.
     """
-    rise, peak = _bracket_checked(overshoots, peakings)
+    rise, peak = _rising_pair(overshoots, peakings, "target", "the overshoot")
     for code in CODES[:-1]:
         step = peak[code + 1] - peak[code]
         start = peak[code] + RESIDUAL_SHARE * step

@@ -91,20 +91,21 @@ holds the table.
 
 ### CPU time
 
-The CI run of commit c5e57f7 took 57.1 CPU minutes (55.8 user and 1.3 system), 9.7 minutes
-on 8 cores, within the 60 CPU minutes budgeted in the plan. The CI run of commit 2b44b7e, on
-a freshly started machine, took 61.3 CPU minutes (59.8 user and 1.4 system) and 10.6 minutes
-on 8 cores: 2 % over that budget, with the specification's aim of 30 minutes met. The two
-commits run the same circuits and benches (the commits between them change comments, docs
-and plots); no cause of the difference was isolated. Of the wall time of 2b44b7e's run, the
-habfcg rows took 438 s, its two faults 161 s, and the drawn core's checks about 10 s. The
-mismatch runs (30 samples at five corners of the dc, ac and noise benches, and at two
-corners of the lean trim bench) and the model bench are most of it. The model bench run
-alone at tt on commit 2b44b7e took 75 CPU seconds: 23 s for the eight step transients on the
-transistors that give the code it is compared with, 22 s for the block runs that give its
-parameters, 17 s for its 64 averaged noisy steps at eight codes and 11 s for its eye. It
-runs at five corners, and again at five for its fault. The observation bench takes about 60
-CPU seconds a corner and runs at three.
+Three CI runs of the same circuits and benches on clean clones (the commits between them
+change comments, docs, plots and one refactor of the trim helpers; the last two runs printed
+the same figures) took 57.1 CPU minutes (commit c5e57f7), 61.3 (2b44b7e) and 65.2 (46d5ce0;
+63.7 user and 1.5 system), and 9.7, 10.6 and 11.1 minutes on 8 cores. The specification's
+aim of 30 minutes is met; the plan's budget of 60 CPU minutes was met in the first run only.
+No cause of the spread was isolated. A bench runs slower on a fully loaded machine: the
+model bench took 75 CPU seconds at tt run alone on commit 2b44b7e, and about 84 s a corner
+in 46d5ce0's CI run. Each run uses one thread, so the times of its run folder give its CPU
+time; summed over 46d5ce0's run, the lean trim bench took 18 minutes (60 mismatch runs of
+about 18 s), the dc bench 7.5 (155 runs), the model bench 7.0 and again 6.9 for its fault,
+the trim bench 5.9, the function bench 5.2, the ac bench 5.2 (155 runs), the observation
+bench 3.7, the noise bench 1.6 and the rest under 2. Of the model bench's 75 s at tt, 23 s
+are the eight step transients on the transistors that give the code it is compared with, 22
+s the block runs that give its parameters, 17 s its 64 averaged noisy steps at eight codes
+and 11 s its eye.
 
 ## Use
 

@@ -101,15 +101,13 @@ def blocks_deck(header, netlist, folder, kept):
     for label, setup in CONDITIONS.items():
         lines += setup
         for code in trim.CODES:
-            b2, b1, b0 = trim.bits(code)
-            lines += [f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset"]
+            lines += trim.code_commands(code)
             if label == "test":
                 lines.append(f"option temp={trim.TEST_TEMP}")
             if code == UNTRIMMED:
                 lines += ["op", "let level = v(out)", f"echo level_{label} = $&level"]
             lines += [f"ac {SWEEP}", f"wrdata {folder}/{label}_code{code}.txt {vectors}"]
-        b2, b1, b0 = trim.bits(kept)
-        lines += [f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset"]
+        lines += trim.code_commands(kept)
         if label == "test":
             lines.append(f"option temp={trim.TEST_TEMP}")
         # drive is in microamperes per volt, so the density reads in uA/sqrt(Hz)
@@ -117,14 +115,6 @@ def blocks_deck(header, netlist, folder, kept):
         lines += [f"noise v(out) vdrive {SWEEP}", "setplot previous", f"wrdata {folder}/{label}_noise.txt inoise_spectrum"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_level(log, label):
-    for line in log.splitlines():
-        name, _, value = line.partition(" = ")
-        if name == f"level_{label}":
-            return float(value)
-    raise measure.MeasurementError(f"output level at {label} conditions not found")
 
 
 def parameters(folder, label, log, kept):
@@ -152,7 +142,7 @@ def parameters(folder, label, log, kept):
         "loop_gain": loop_gain, "loop_tau1": tau1, "loop_tau2": tau2,
         "gm1_drain": gm1_drain, "gm5": gm5, "cgs5": cgs5, "c_load": load,
         "buffer_gain": buffer_gain, "buffer_pole_hz": buffer_pole,
-        "out_level": read_level(log, label),
+        "out_level": spice.printed(log, [f"level_{label}"])[f"level_{label}"],
         "noise_white": white, "noise_rising": rising,
     }
     for code, resistance in zip(trim.CODES, resistances):

@@ -26,16 +26,12 @@ def after_trim_deck(header, netlist, folder, code):
         ".control",
     ]
 
-    def select(chosen):
-        b2, b1, b0 = trim.bits(chosen)
-        return [f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset"]
-
     for each in trim.CODES:
-        lines += [*select(each), "ac dec 100 1meg 30g", f"wrdata {folder}/ac_code{each}.txt vm(out)"]
+        lines += [*trim.code_commands(each), "ac dec 100 1meg 30g", f"wrdata {folder}/ac_code{each}.txt vm(out)"]
     for label, chosen in (("kept", code), ("noisy", NOISY_CODE)):
         # drive is in microamperes per volt, so inoise_total reads in microamperes;
         # the integrated noise is the current plot right after .noise
-        lines += [*select(chosen), f"noise v(out) vdrive dec 100 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}",
+        lines += [*trim.code_commands(chosen), f"noise v(out) vdrive dec 100 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g}",
                   f"echo noise_{label}_ua = $&inoise_total"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -60,13 +56,7 @@ def main():
     responses = {each: measure.response(*spice.read_wrdata(folder / f"ac_code{each}.txt"), REFERENCE_HZ) for each in trim.CODES}
     bandwidth, peaking = responses[code]
     untrimmed = responses[UNTRIMMED][1]
-    noise = {}
-    for line in log.splitlines():
-        name, _, value = line.partition(" = ")
-        if name.strip() in ("noise_kept_ua", "noise_noisy_ua"):
-            noise[name.strip()] = float(value)
-    if len(noise) != 2:
-        raise measure.MeasurementError(f"after-trim noise: found only {sorted(noise)}")
+    noise = spice.printed(log, ("noise_kept_ua", "noise_noisy_ua"))
 
     for each, (_, each_peaking) in responses.items():
         print(f"peaking_code{each}_db = {each_peaking:.4g}")

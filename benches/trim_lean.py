@@ -46,9 +46,8 @@ def main():
         code, ok, overshoots = trim.session_trim(session, folder)
 
         # reset restores the deck's .temp, so the corner's temperature is set after it
-        b2, b1, b0 = trim.bits(code)
-        session.command("alterparam test=0", "alterparam ten=0", f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}",
-                        "reset", f"option temp={temperature:g}", "ac dec 100 1meg 30g",
+        session.command("alterparam test=0", "alterparam ten=0", *trim.code_commands(code),
+                        f"option temp={temperature:g}", "ac dec 100 1meg 30g",
                         f"wrdata {folder}/ac_kept.txt vm(out)")
 
     bandwidth, peaking = measure.response(*spice.read_wrdata(folder / "ac_kept.txt"), REFERENCE_HZ)

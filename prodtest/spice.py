@@ -123,6 +123,19 @@ class Session:
         raise SimulationError(f"{self.deck.name}: {what}; see {self.log}")
 
 
+def printed(log, names):
+    """Values that a deck printed as 'name = value', for each of names; a missing one fails."""
+    values = {}
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in names:
+            values[name.strip()] = float(value)
+    missing = sorted(set(names) - set(values))
+    if missing:
+        raise MeasurementError(f"the log printed no {', '.join(missing)}")
+    return values
+
+
 def read_wrdata(path, complex_values=False):
     """x and y of a one-vector wrdata file; y is complex where the file holds real and imaginary parts."""
     try:

@@ -101,12 +101,17 @@ def step_file(folder, code, reading):
     return folder / f"step{code}_{reading.label}.txt"
 
 
+def code_commands(code):
+    """Control lines that set the trim pins' parameters to a code and reload the circuit."""
+    b2, b1, b0 = bits(code)
+    return [f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset"]
+
+
 def step_commands(code, folder, reading=THROUGH_PATH):
     """Control lines of one step transient at a code, written to its step file."""
-    b2, b1, b0 = bits(code)
     return [
         f"alterparam ten={reading.ten}",
-        f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset",
+        *code_commands(code),
         f"tran {MAX_STEP} {STEP_STOP} 0 {MAX_STEP}",
         f"wrdata {step_file(folder, code, reading)} {reading.node}",
     ]

@@ -31,8 +31,10 @@ fed with the bias block's reference currents set M1's gate and the follower's ga
 sits near 0.33 V and out near 0.65 V at every corner. The sink M4 takes its gate from x
 through a 0.8 us RC filter. x then settles at the gate-source voltage of one sink finger,
 which is also the finger of M3, and the ten sink fingers average their mismatch (x moves by
-6 mV rms over mismatch at tt). This slow loop crosses unity near 0.31 MHz at tt (0.24 to
-0.42 MHz over the corners), below Cy's coupling corner, so the transimpedance is flat from about 0.4 MHz up.
+4.5 mV rms over the dc bench's 30 mismatch samples at tt). This slow loop crosses unity near
+0.31 MHz at tt (0.24 to 0.42 MHz over the corners, loop_sink bench), below Cy's coupling
+corner, so the transimpedance is flat from about 0.4 MHz up. These figures come from the CI
+run of commit 8148de3.
 
 ## Results
 

@@ -208,7 +208,8 @@ where A(s) carries the x and y poles, then M5's stage with the impedance
 (1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and the gate resistance R of each code, then the
 buffer pole and the output level. Input-referred noise is added to the photocurrent from
 seeded random numbers shaped like the transistors' .noise density. The model bench takes
-every parameter from block benches on the transistors at the same corner. At tt it finds:
+every parameter from block benches on the transistors at the same corner. At tt, in the CI
+run of commit c5e57f7, it finds:
 
 | Parameter | tt |
 |---|---|

@@ -55,9 +55,11 @@ def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         raise SystemExit("crossings: git rev-parse failed")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if status.returncode != 0:
+        raise SystemExit("crossings: git status failed")
+    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def main():

@@ -4,7 +4,7 @@
 .include photodiode.spice
 
 vsupply vdd 0 {vdd}
-xpd vdd 0 in drive photodiode
+xpd vpd 0 in drive photodiode
 * drive is in microamperes, so out in volts per volt is megaohms
 vdrive drive 0 dc 10 ac 1
 
@@ -18,7 +18,7 @@ rtrim0 trimdrive0 trim0 1k
 
 * mission mode: ten low
 rten 0 ten 1k
-xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
+xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg
 xload out 0 la_input
 xtester tout 0 tester
 

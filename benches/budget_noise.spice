@@ -4,7 +4,7 @@
 .include photodiode.spice
 
 vsupply vdd 0 {vdd}
-xpd vdd 0 in drive photodiode
+xpd vpd 0 in drive photodiode
 * drive is in microamperes per volt, so the input-referred noise reads in microamperes
 vdrive drive 0 dc 10 ac 1
 
@@ -17,7 +17,7 @@ rtrim1 trimdrive1 trim1 1k
 vtrim0 trimdrive0 0 {vdd*b0}
 rtrim0 trimdrive0 trim0 1k
 rten 0 ten 1k
-xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
+xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg
 xtester tout 0 tester
 
 xload out 0 la_input

@@ -4,7 +4,7 @@
 .include photodiode.spice
 
 vsupply vdd 0 {vdd}
-xpd vdd 0 in photodiode_dc
+xpd vpd 0 in photodiode_dc
 
 .param b2=0 b1=0 b0=0
 vtrim2 trimdrive2 0 {vdd*b2}
@@ -18,7 +18,7 @@ rtrim0 trimdrive0 trim0 1k
 .param ten=0
 vten tendrive 0 {vdd*ten}
 rten tendrive ten 1k
-xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
+xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg
 xload out 0 la_input
 xtester tout 0 tester
 

@@ -14,10 +14,10 @@ rten 0 ten 1k
 
 * Two copies, one for each injection, so one .ac gives both.
 * Voltage injection: v(sinkga) - v(sinka) = 1
-xpda vdd 0 ina photodiode_dc
-xcorea vdd 0 ina oa ya ya sinka sinkga trim2 trim1 trim0 icorea tia_core
-xwella oa vdd well_m5
-xbiasa vdd 0 icorea ibufa bias
+xpda vpda 0 ina photodiode_dc
+xcorea vdd 0 ina oa ya ya sinka sinkga trim2 trim1 trim0 icorea vtrima tia_core
+xoa oa vdd 0 o_loads
+xbiasa vdd 0 icorea ibufa vtrima vpda bias
 xbuffera vdd 0 oa outa ibufa levela levela buffer
 xloada outa 0 la_input
 xtesta vdd 0 outa touta ten test_buffer
@@ -26,10 +26,10 @@ vprobea sinkga sinka dc 0 ac 1
 iprobea 0 sinkga dc 0
 
 * Current injection into the joined node
-xpdb vdd 0 inb photodiode_dc
-xcoreb vdd 0 inb ob yb yb sinkb sinkgb trim2 trim1 trim0 icoreb tia_core
-xwellb ob vdd well_m5
-xbiasb vdd 0 icoreb ibufb bias
+xpdb vpdb 0 inb photodiode_dc
+xcoreb vdd 0 inb ob yb yb sinkb sinkgb trim2 trim1 trim0 icoreb vtrimb tia_core
+xob ob vdd 0 o_loads
+xbiasb vdd 0 icoreb ibufb vtrimb vpdb bias
 xbufferb vdd 0 ob outb ibufb levelb levelb buffer
 xloadb outb 0 la_input
 xtestb vdd 0 outb toutb ten test_buffer

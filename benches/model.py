@@ -60,13 +60,13 @@ CONDITIONS = {
 def block(tag, extra):
     """One copy of the front end's blocks with the photodiode's DC current fed in through a choke."""
     return [
-        f"xpd_{tag} vdd 0 pd_{tag} photodiode_dc",
+        f"xpd_{tag} vpd_{tag} 0 pd_{tag} photodiode_dc",
         f"lpd_{tag} pd_{tag} in_{tag} 1k",
         f"xcore_{tag} vdd 0 in_{tag} o_{tag} y_{tag} yc_{tag} sink_{tag} sink_{tag} "
-        f"trim2_{tag} trim1_{tag} trim0_{tag} icore_{tag} tia_core",
+        f"trim2_{tag} trim1_{tag} trim0_{tag} icore_{tag} vtrim_{tag} tia_core",
         *[f"rtrim{pin}_{tag} trimdrive{pin} trim{pin}_{tag} 1k" for pin in (2, 1, 0)],
-        f"xwell_{tag} o_{tag} vdd well_m5",
-        f"xbias_{tag} vdd 0 icore_{tag} ibuf_{tag} bias",
+        f"xo_{tag} o_{tag} vdd 0 o_loads",
+        f"xbias_{tag} vdd 0 icore_{tag} ibuf_{tag} vtrim_{tag} vpd_{tag} bias",
         f"xbuffer_{tag} vdd 0 o_{tag} out_{tag} ibuf_{tag} level_{tag} level_{tag} buffer",
         f"xload_{tag} out_{tag} 0 la_input",
         f"cpath_{tag} out_{tag} 0 {PATH_LOAD}",

@@ -4,7 +4,7 @@
 .include photodiode.spice
 
 vsupply vdd 0 {vdd}
-xpd vdd 0 in drive photodiode
+xpd vpd 0 in drive photodiode
 * drive is in microamperes per volt, so inoise_total reads in microamperes
 vdrive drive 0 dc 10 ac 1
 
@@ -16,7 +16,7 @@ rtrim0 trimdrive trim0 1k
 
 * mission mode: ten low
 rten 0 ten 1k
-xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
+xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg
 xload out 0 la_input
 xtester tout 0 tester
 

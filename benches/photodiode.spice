@@ -1,11 +1,11 @@
 * Bench photodiode, bond wire and pad, and the limiting amplifier's input
 
 * drive carries the photocurrent in microamperes, as volts against vss.
-* The photodiode returns to vdd, so its current flows into in.
-.subckt photodiode vdd vss in drive
-gph vdd anode drive vss 1u
-cpd anode vdd 200f
-rshunt anode vdd 100k
+* The photodiode returns to ret, the IP's filtered pin vpd, so its current flows into in.
+.subckt photodiode ret vss in drive
+gph ret anode drive vss 1u
+cpd anode ret 200f
+rshunt anode ret 100k
 rcontact anode wire 20
 * 1 nH with Q = 30 at 1.2 GHz
 lbond wire bondloss 1n
@@ -14,9 +14,9 @@ cpad in vss 60f
 .ends
 
 * The default photocurrent, 10 uA DC
-.subckt photodiode_dc vdd vss in
+.subckt photodiode_dc ret vss in
 vdrive drive vss dc 10
-xpd vdd vss in drive photodiode
+xpd ret vss in drive photodiode
 .ends
 
 .subckt la_input in vss

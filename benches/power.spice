@@ -4,7 +4,7 @@
 .include photodiode.spice
 
 vsupply vdd 0 {vdd}
-xpd vdd 0 in photodiode_dc
+xpd vpd 0 in photodiode_dc
 
 * untrimmed code 4
 vtrim2 trimdrive2 0 {vdd}
@@ -16,7 +16,7 @@ rtrim0 0 trim0 1k
 .param ten=0
 vten tendrive 0 {vdd*ten}
 rten tendrive ten 1k
-xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
+xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg
 xload out 0 la_input
 xtester tout 0 tester
 

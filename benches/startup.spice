@@ -5,25 +5,25 @@
 
 .param ramp=10n
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-xpd vdd 0 in photodiode_dc
+xpd vpd 0 in photodiode_dc
 rtrim2 vdd trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 * mission mode: ten low
 rten 0 ten 1k
-xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
+xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg
 xload out 0 la_input
 xtester tout 0 tester
 
 * A second copy on a steady supply holds the conducting operating point,
 * so a reference that settles at zero current fails.
 vsteady steady 0 {vdd}
-xpdsteady steady 0 insteady photodiode_dc
+xpdsteady vpdsteady 0 insteady photodiode_dc
 rsteady2 steady trim2steady 1k
 rsteady1 0 trim1steady 1k
 rsteady0 0 trim0steady 1k
 rtensteady 0 tensteady 1k
-xsteady steady 0 insteady outsteady trim2steady trim1steady trim0steady tensteady toutsteady habfcg
+xsteady steady 0 insteady outsteady trim2steady trim1steady trim0steady tensteady toutsteady vpdsteady habfcg
 xloadsteady outsteady 0 la_input
 xtestersteady toutsteady 0 tester
 

@@ -19,19 +19,19 @@ rtrim1 trimdrive trim1 1k
 rtrim0 trimdrive trim0 1k
 
 * The part enters test mode, so the tester's block starts at tout's mission-mode level.
-xpd vdd 0 in drive photodiode
+xpd vpd 0 in drive photodiode
 vdrive drive 0 pwl(0 0 {step} 0 {step + 50p} 20)
 vten tendrive 0 pwl(0 0 {entry} 0 {entry + 1n} {vdd})
 rten tendrive ten 1k
-xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg
+xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg
 xload out 0 la_input
 xtester tout 0 tester
 
 * The same part settled in test mode, for reference
-xpdsettled vdd 0 insettled drive photodiode
+xpdsettled vpdsettled 0 insettled drive photodiode
 vtensettled tensettled 0 {vdd}
 rtensettled tensettled tensettledpin 1k
-xsettled vdd 0 insettled outsettled trim2 trim1 trim0 tensettledpin toutsettled habfcg
+xsettled vdd 0 insettled outsettled trim2 trim1 trim0 tensettledpin toutsettled vpdsettled habfcg
 xloadsettled outsettled 0 la_input
 xtestersettled toutsettled 0 tester
 

@@ -10,10 +10,10 @@ rtrim0 0 trim0 1k
 rten 0 ten 1k
 
 * the front end with the path on its own supply
-xpda vdd 0 ina photodiode_dc
-xcorea vdd 0 ina oa ya ya sinka sinka trim2 trim1 trim0 icorea tia_core
-xwella oa vdd well_m5
-xbiasa vdd 0 icorea ibufa bias
+xpda vpda 0 ina photodiode_dc
+xcorea vdd 0 ina oa ya ya sinka sinka trim2 trim1 trim0 icorea vtrima tia_core
+xoa oa vdd 0 o_loads
+xbiasa vdd 0 icorea ibufa vtrima vpda bias
 xbuffera vdd 0 oa outa ibufa levela levela buffer
 xloada outa 0 la_input
 vpath vddpath 0 {vdd}
@@ -22,10 +22,10 @@ xtest vddpath 0 sense tout ten test_buffer
 xtester tout 0 tester
 
 * the same front end without the path
-xpdb vdd 0 inb photodiode_dc
-xcoreb vdd 0 inb ob yb yb sinkb sinkb trim2 trim1 trim0 icoreb tia_core
-xwellb ob vdd well_m5
-xbiasb vdd 0 icoreb ibufb bias
+xpdb vpdb 0 inb photodiode_dc
+xcoreb vdd 0 inb ob yb yb sinkb sinkb trim2 trim1 trim0 icoreb vtrimb tia_core
+xob ob vdd 0 o_loads
+xbiasb vdd 0 icoreb ibufb vtrimb vpdb bias
 xbufferb vdd 0 ob outb ibufb levelb levelb buffer
 xloadb outb 0 la_input
 

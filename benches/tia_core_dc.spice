@@ -14,7 +14,7 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * y meets yc and sink meets sinkg, as in the level above
-xcore vdd 0 in o y y sink sink trim2 trim1 trim0 icore tia_core
+xcore vdd 0 in o y y sink sink trim2 trim1 trim0 icore vdd tia_core
 
 .control
 * a failed operating point would fall back to a transient, so levels come from one

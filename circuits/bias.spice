@@ -1,6 +1,6 @@
 * habfcg bias: cascoded beta multiplier with start-up
 
-.subckt bias vdd vss icore ibuf
+.subckt bias vdd vss icore ibuf vtrim vpd
 
 * NMOS pair, K = 4
 xmn1 n1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ lvt for stack headroom at 1.62 V, long for matching
@@ -31,5 +31,14 @@ xmpc4 ibuf pcas p4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2
 xmpull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak always-on pull-up
 xmsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, turns on below ngate
 xmkick pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, pulls pgate down until ngate rises
+
+* Quiet rails
+* M5's gate string carries no DC current, so it hangs from a slow RC off vdd; the trim
+* switches' n-wells sit on the same node so no p+ junction forward-biases when vdd falls.
+xrtrim vdd vtrim vss sky130_fd_pr__res_high_po_0p35 l=430 $ 400k
+xctrim vtrim vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, corner about 0.2 MHz
+* The photodiode returns through vpd, so its 200 fF no longer couples vdd into in.
+xrpd vdd vpd vss sky130_fd_pr__res_high_po_2p85 l=17 $ 2.1k like R2, about 50 mV at 25 uA
+xcpd vpd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, corner about 80 MHz
 
 .ends bias

@@ -1,12 +1,20 @@
 * habfcg top level
 
-.subckt habfcg vdd vss in out trim2 trim1 trim0 ten tout
+.subckt habfcg vdd vss in out trim2 trim1 trim0 ten tout vpd
 * y meets yc, sink meets sinkg and level meets level_gate here: the loop benches open them
-xcore vdd vss in o y y sink sink trim2 trim1 trim0 icore tia_core
-xwell o vdd well_m5
-xbias vdd vss icore ibuf bias
+xcore vdd vss in o y y sink sink trim2 trim1 trim0 icore vtrim tia_core
+xo o vdd vss o_loads
+xbias vdd vss icore ibuf vtrim vpd bias
 xbuffer vdd vss o out ibuf level level buffer
 xtest vdd vss out tout ten test_buffer
+.ends
+
+* Loads at o outside the drawn core, also used by the benches that build the front end from its blocks
+.subckt o_loads o vdd vss
+xwell o vdd well_m5
+* Estimated wire from the core's o to the buffer, until the whole IP is drawn. It counts
+* against the trim (about one code per 8 fF), so the trim is centred with it in place.
+cwire o vss 10f
 .ends
 
 * M5's p-well to its deep n-well, outside the drawn core

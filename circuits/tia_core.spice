@@ -2,7 +2,7 @@
 
 .include trim_array.spice
 
-.subckt tia_core vdd vss in o y yc sink sinkg trim2 trim1 trim0 icore
+.subckt tia_core vdd vss in o y yc sink sinkg trim2 trim1 trim0 icore vtrim
 
 * Matched devices are repeated single fingers. The kit's corner shift of Vt
 * depends on instance width, so an nf= device would drift from its one-finger
@@ -59,7 +59,7 @@ xm1_7 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.23
 xm1_8 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xm1_9 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xm5 vdd g5 o o sky130_fd_pr__nfet_01v8_lvt w=7 l=0.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ own p-well, Cgs5 21 fF, 1/gm5 1.2k
-xtrim vdd g5 trim2 trim1 trim0 vdd vss trim_array
+xtrim vtrim g5 trim2 trim1 trim0 vtrim vss trim_array
 
 * reference current
 xmi icore icore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 25 uA at about 0.74 V

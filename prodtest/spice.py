@@ -182,11 +182,11 @@ def front_end(header, netlist, root, conditions, supply, drive, ten=0, enable=No
         f'.include "{root}/benches/photodiode.spice"',
         f".param ten={ten}",
         supply,
-        "xpd vdd 0 in drive photodiode",
+        "xpd vpd 0 in drive photodiode",
         *drive,
         *trim_pins(),
         *(enable or test_pin()),
-        "xdut vdd 0 in out trim2 trim1 trim0 ten tout habfcg",
+        "xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg",
         "xload out 0 la_input",
         "xtester tout 0 tester",
     ]

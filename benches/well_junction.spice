@@ -2,7 +2,7 @@
 
 * Wells of M5 (top level, at o) and the follower (buffer, at out) in um^2 and um of edge,
 * at their levels at tt from the dc bench, with the deep n-well at vdd
-.param m5_area=24.58 m5_edge=23.42 level_o=1.02
+.param m5_area=23.18 m5_edge=19.96 level_o=1.00
 .param follower_area=69.5 follower_edge=33.5 level_out=0.66
 
 vsupply vdd 0 {vdd}

@@ -18,11 +18,12 @@ cwire o vss 10f
 .ends
 
 * M5's p-well to its deep n-well, outside the drawn core
-* Magic extracts only a third of this junction, so it is added here at the kit's pw2dn
-* figure: 14.2 fF at o's level at tt for the drawn well of 24.58 um^2 and 23.42 um (well
-* junction bench), scaled by the kit's own process factor for that junction. The kit's
-* element itself stalls transients (its 900e-12 ohm series resistance is divided by the
-* area), so a capacitor stands for it.
+* The kit's pw2dn gives 12.65 fF at o's level at tt for the drawn well of 23.18 um^2 and
+* 19.96 um of edge (well junction bench), and Magic already extracts 3.57 fF of it (area
+* only). Only the difference is added. The kit's figure keeps its own process factor for
+* that junction, so the extracted and added parts together follow the kit at every corner.
+* The kit's element itself stalls transients (its 900e-12 ohm series resistance is divided
+* by the area), so a capacitor stands for it.
 .subckt well_m5 o vdd
-cwell o vdd {14.2f * sw_func_pw_dnw_cj}
+cwell o vdd {12.65f * sw_func_pw_dnw_cj - 3.57f}
 .ends

@@ -40,7 +40,7 @@ xm3_2 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd
 xm3_3 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm3_4 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm3_5 y x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm6 vdd g6 y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gm6, so gm3/gm6 is about 1.5
+xm6 vdd g6 y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.87 as=0.58 pd=7.74 ps=5.16 $ small gm6, so gm3/gm6 is about 1.5, four fingers strapped at both ends with the drains outside
 xr3 vdd g6 vss sky130_fd_pr__res_high_po_1p41 l=3.1 $ 1k, mild peaking at y
 
 * coupling to M1 gate
@@ -58,7 +58,7 @@ xm1_6 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.23
 xm1_7 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xm1_8 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xm1_9 o yg in vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm5 vdd g5 o o sky130_fd_pr__nfet_01v8_lvt w=7 l=0.6 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ own p-well, Cgs5 21 fF, 1/gm5 1.2k
+xm5 vdd g5 o o sky130_fd_pr__nfet_01v8_lvt w=7 l=0.6 nf=5 ad=1.218 as=1.218 pd=10.14 ps=10.14 $ own p-well, Cgs5 21 fF, 1/gm5 1.2k, five fingers strapped at both ends keep the gate under 20 ohm
 xtrim vtrim g5 trim2 trim1 trim0 vtrim vss trim_array
 
 * reference current

@@ -15,7 +15,9 @@ W_M3 = 1.5
 W_M1 = 0.8
 L_SHORT = 0.15
 W_M6 = 4.0
+NF_M6 = 4
 W_M5 = 7.0
+NF_M5 = 5
 L_M5 = 0.6
 W_MI = 4.0            # per finger
 NF_MI = 2
@@ -57,6 +59,7 @@ LAYER = {
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "nwell": (64, 20), "dnwell": (64, 18), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20),
 }
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -167,6 +170,11 @@ class Device:
             self.li_stripes = [b for b in local if b.bottom >= d.bottom - 0.1 and b.top <= d.top + 0.1]
             self.li_gates = [b for b in local if (b.top < d.bottom or b.bottom > d.top)
                              and b.width() < 2]
+            layout = cell.layout()
+            poly = db.Region(cell.begin_shapes_rec(layout.layer(*LAYER["poly"])))
+            active = db.Region(cell.begin_shapes_rec(layout.layer(*LAYER["diff"])))
+            self.gates = sorted((p.bbox().to_dtype(layout.dbu) for p in (poly & active).merged().each()),
+                                key=lambda b: b.left)
         else:
             middle = self.bbox.center().y
             self.bottom_pads = [b for b in metal if b.center().y < middle]
@@ -338,6 +346,35 @@ def fingers(d, placed, source_y, drain_y):
         d.box("met1", loop, strap.bottom, loop + 0.17, top[0].top)
         strap = db.DBox(loop, strap.bottom, strap.right, strap.top)
     return xs[0], xs[1], strap
+
+
+def strap_gates(d, placed, offsets):
+    """Joins every gate of a device at both ends: a poly bar under a row of licons (one at each
+    offset from a gate's centre), li1 and met1 bars with an mcon over each gate, and a met1 link
+    round the left side. Returns the bottom and top met1 bars."""
+    bars = []
+    for pads in (placed.bottom_pads, placed.top_pads):
+        y = pads[0].center().y
+        xs = [gate.center().x + offset for gate in placed.gates for offset in offsets]
+        left = min(min(xs) - 0.165, placed.gates[0].left)
+        right = max(max(xs) + 0.165, placed.gates[-1].right)
+        d.box("poly", left, y - 0.165, right, y + 0.165)
+        d.box("npc", min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
+        d.box("li1", min(xs) - 0.165, y - 0.085, max(xs) + 0.165, y + 0.085)
+        for x in xs:
+            d.square("licon", x, y, 0.17)
+        for gate in placed.gates:
+            d.square("mcon", gate.center().x, y, 0.17)
+        bar = db.DBox(min(min(b.left for b in pads), placed.gates[0].center().x - 0.145), y - 0.115,
+                      max(max(b.right for b in pads), placed.gates[-1].center().x + 0.145), y + 0.115)
+        d.box("met1", bar.left, bar.bottom, bar.right, bar.top)
+        bars.append(bar)
+    bottom, top = bars
+    loop = placed.stripes[0].left - 0.34
+    d.box("met1", loop, bottom.bottom, bottom.left, bottom.top)
+    d.box("met1", loop, top.bottom, top.left, top.top)
+    d.box("met1", loop, bottom.bottom, loop + 0.17, top.top)
+    return bottom, top
 
 
 def tap_ring(d, inner, width):
@@ -549,25 +586,31 @@ def main():
     span(above2["inr"], x_inr)
 
     # M6 and R3 beside the drains of M3
-    m6 = d.device("nfet_01v8_lvt", w=W_M6, l=L_SHORT, nf=1, topc=0)
-    m6 = m6.place(row2[-1].ring.right + 1.0 - m6.ring.left, above2["y"] - m6.diff.top + 0.3)
-    stripe_via(d, m6.stripes[0], above2["y"])
-    span(above2["y"], source_x(m6))
+    # The y track crosses M6 low in its diffusion and vdd high. Its drains take the outer
+    # stripes, so y sees only the two inner ones.
+    m6 = d.device("nfet_01v8_lvt", w=W_M6 / NF_M6, l=L_SHORT, nf=NF_M6)
+    m6 = m6.place(row2[-1].ring.right + 1.0 - m6.ring.left, above2["y"] - 0.25 - m6.diff.bottom)
+    y_drain6 = above2["y"] + 0.5
+    drains6, sources6, _ = fingers(d, m6, y_drain6, above2["y"])
+    gate6, _ = strap_gates(d, m6, (0.0,))
+    span(above2["y"], sources6[0])
+
+    # R3 lies under M6, g6 at its left end, since M5's well leaves no room beside M6
     r3 = d.device("res_high_po_1p41", l=L_R3, nx=1)
     y_gate6 = m6.ring.bottom - 0.4
-    r3 = r3.place(m6.ring.right + 0.8, y_gate6 - r3.bottom_pads[0].center().y)
-    x_r3 = r3.bottom_pads[0].center().x
-    reach(d, m6.bottom_pads[0], y_gate6)
-    d.wire("met2", [(gate_x(m6), y_gate6), (x_r3, y_gate6)], 0.3)
-    stripe_via(d, r3.bottom_pads[0], y_gate6)
-    y_r3 = r3.top_pads[0].center().y
-    y_drain6 = m6.diff.bottom + 1.0
-    stripe_via(d, m6.stripes[1], y_drain6)
-    d.wire("met2", [(drain_x(m6), y_drain6), (x_r3, y_drain6), (x_r3, y_r3)], 0.3)
+    turned = db.DTrans(db.DTrans.R90) * r3.ring
+    r3 = r3.place(m6.ring.left - turned.left, y_gate6 - 0.6 - turned.top, rotation=db.DTrans.R90)
+    end6, end_supply = r3.top_pads[0], r3.bottom_pads[0]
+    x_gate6 = reach(d, gate6, y_gate6)
+    d.wire("met2", [(x_gate6, y_gate6), (end6.center().x, y_gate6), (end6.center().x, end6.center().y)], 0.3)
+    stripe_via(d, end6, end6.center().y)
+    x_r3, y_r3 = end_supply.center().x, end_supply.center().y
     stack(d, x_r3, y_r3, "met1", "met4")
+    x_supply6 = m6.ring.right + 0.6
+    d.wire("met2", [(drains6[-1], y_drain6), (x_supply6, y_drain6), (x_supply6, y_r3), (x_r3, y_r3)], 0.3)
 
     # M5 in its own p-well on o, beside M1's drains
-    m5 = d.device("nfet_01v8_lvt", w=W_M5, l=L_M5, nf=1, topc=1, botc=0)
+    m5 = d.device("nfet_01v8_lvt", w=W_M5 / NF_M5, l=L_M5, nf=NF_M5)
     well_left = row3[-1].ring.right + 1.4
     well_bottom = above2["o"] + 1.2
     m5 = m5.place(well_left + WELL_MARGIN - m5.ring.left, well_bottom + WELL_MARGIN - m5.ring.bottom)
@@ -578,13 +621,17 @@ def main():
         db.Region(well.enlarged(-1.03, -1.03).to_itype(0.001))
     d.top.shapes(d.layer("nwell")).insert(nwell)
     tap = tap_ring(d, well.enlarged(-0.565, -0.565), 0.5)
-    x_o = source_x(m5)
-    y_o = m5.diff.bottom + 0.3
+    y_o = m5.diff.bottom + 0.25 * m5.diff.height()
+    y_drain5 = m5.diff.bottom + 0.75 * m5.diff.height()
+    sources5, drains5, _ = fingers(d, m5, y_o, y_drain5)
+    # Two licons at each gate end, because one licon is 145 ohm at tt against a trim step
+    # of about 220 ohm.
+    _, gate5 = strap_gates(d, m5, (-0.17, 0.17))
+    x_o = sources5[0]
     span(above2["o"], x_o)
     vertical("met2", x_o, above2["o"], y_o, 0.3)
-    stripe_via(d, m5.stripes[0], y_o)
-    y_drain5 = m5.diff.top - 0.5
-    stack(d, drain_x(m5), y_drain5, "met1", "met4")
+    x_drain5 = drains5[-1]
+    stack(d, x_drain5, y_drain5, "met2", "met4")
     stack(d, tap.center().x, tap.top, "li1", "met4")
 
     # trim array beside M5: the fixed resistor next to M5, then the units side by side up to hi
@@ -602,11 +649,10 @@ def main():
     tops = sorted(units.top_pads, key=lambda b: b.left)
     node_n2 = (tops[3].center().x, tops[3].center().y)
     node_n1 = (tops[5].center().x, tops[5].center().y)
-    gate5 = m5.top_pads[0]
     y_g5 = gate5.top + 0.5
-    reach(d, gate5, y_g5)
+    x_g5 = reach(d, gate5, y_g5)
     x_lo = lo.center().x
-    d.wire("met2", [(gate5.center().x, y_g5), (x_lo, y_g5), (x_lo, lo.center().y)], 0.3)
+    d.wire("met2", [(x_g5, y_g5), (x_lo, y_g5), (x_lo, lo.center().y)], 0.3)
     stripe_via(d, lo, lo.center().y)
     x_hi = hi.right + 0.9
     stripe_via(d, hi, hi.center().y)
@@ -733,14 +779,23 @@ def main():
     stack(d, x_ry, vg1_end.center().y, "met1", "met3")
     d.wire("met3", [(x_ry, vg1_end.center().y), (x_vg1, vg1_end.center().y), (x_vg1, above2["vg1"])], 0.4)
 
-    # vdd on met4: a comb over the output stage and a ring round the cell
+    # vdd on met4: a comb over M5 and a ring round the cell
     y_comb = switch_y + large.bbox.top + 1.0
-    x_right = x_hi + 1.5
     x_left = cfs.bottom.left - 3.5
     y_bottom = min(cfc.bottom.bottom, y_r2c) - 2.0
-    d.wire("met4", [(min(x_r3, tap.center().x, drain_x(m5)), y_comb), (x_right, y_comb), (x_right, y_rail), (x_left, y_rail),
+    # R3's end would stand too close beside the well tap's drop, so it joins that drop
+    d.wire("met4", [(x_r3, y_r3), (x_r3, tap.top), (tap.center().x, tap.top)], 0.6)
+    supply_drops = [(x_drain5, y_drain5), (tap.center().x, tap.top)]
+    x_up = max(x for x, _ in supply_drops)
+    d.wire("met4", [(min(x for x, _ in supply_drops), y_comb), (x_up, y_comb), (x_up, y_rail), (x_left, y_rail),
                     (x_left, y_bottom), (x_r2c, y_bottom)], 1.0)
-    for x, y in [(x_r3, y_r3), (drain_x(m5), y_drain5), (tap.center().x, tap.top), (x_hi, hi.center().y)] + comb_drops:
+    for x, y in supply_drops:
+        vertical("met4", x, y, y_comb, 0.6)
+
+    # vtrim on its own met4 comb: the top of the trim string and the switches' n-wells
+    trim_drops = [(x_hi, hi.center().y)] + comb_drops
+    d.wire("met4", [(min(x for x, _ in trim_drops), y_comb), (max(x for x, _ in trim_drops), y_comb)], 1.0)
+    for x, y in trim_drops:
         vertical("met4", x, y, y_comb, 0.6)
     for x, y in rail_drops:
         vertical("met4", x, y, y_rail, 0.6)
@@ -748,6 +803,7 @@ def main():
 
     # ports
     d.label("met4", "vdd", 0.0, y_rail)
+    d.label("met4", "vtrim", x_hi, y_comb)
     d.label("met2", "vss", row2[0].ring.center().x, above2["vss"])
     d.label("met3", "in", x_in, (above1["in"] + above2["in"]) / 2)
     d.label("met2", "o", x_o, above2["o"])

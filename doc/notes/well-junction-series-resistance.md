@@ -23,3 +23,6 @@ so the process corners move it as they move the element. The figures come from t
 junction bench (`signoff sim crossings/habfcg_crossings.toml well_junction`) at commit f2118f9. The temperature shift is lost. With
 o held at 1.02 V the element gives 10.3 fF at ff_cold and 18.4 fF at ss_hot, where the
 scaled capacitor gives 11.2 and 17.2 fF.
+
+The capacitor at o now adds only the part of the junction that Magic does not extract (see
+the note "M5's well junction counted twice at o").

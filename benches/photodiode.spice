@@ -30,3 +30,10 @@ cprobe pad vss {ctester}
 ccouple pad term 100n
 rterm term vss 50
 .ends
+
+* vpd's own bond wire and pad, for the supply bench only: 1 nH with Q = 30 at 1.2 GHz, as the input's
+.subckt return_wire ret pin vss
+lreturn ret returnloss 1n
+rreturn returnloss pin 0.251
+cpad pin vss 60f
+.ends

@@ -35,10 +35,17 @@ xmkick pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29
 * Quiet rails
 * M5's gate string carries no DC current, so it hangs from a slow RC off vdd; the trim
 * switches' n-wells sit on the same node so no p+ junction forward-biases when vdd falls.
-xrtrim vdd vtrim vss sky130_fd_pr__res_high_po_0p35 l=430 $ 400k
-xctrim vtrim vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, corner about 0.2 MHz
-* The photodiode returns through vpd, so its 200 fF no longer couples vdd into in.
-xrpd vdd vpd vss sky130_fd_pr__res_high_po_2p85 l=17 $ 2.1k like R2, about 50 mV at 25 uA
-xcpd vpd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, corner about 80 MHz
+* The corner sits near 0.4 MHz on purpose. There the string's residual opposes R2's supply
+* term, which the slow loops leave uncancelled near 1 MHz. 140k to 280k give the same figure.
+xrtrim vdd vtrim vss sky130_fd_pr__res_high_po_0p35 l=200 $ 186k
+xctrim vtrim vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, corner about 0.43 MHz
+
+* Photodiode return
+* The photodiode sees vpd's last capacitor in series with its own 200 fF, so that capacitor
+* is kept large. With 1 pF the diode lost about a sixth of its signal above the corner.
+xrpd1 vdd pdmid vss sky130_fd_pr__res_high_po_5p73 l=4 $ 300 ohm
+xcpd1 pdmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xrpd2 pdmid vpd vss sky130_fd_pr__res_high_po_5p73 l=11.1 $ 700 ohm, 1 k in all drops 25 mV at 25 uA
+xcpd2 vpd vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, two poles give a 51 MHz corner
 
 .ends bias

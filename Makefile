@@ -4,6 +4,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/habfcg.toml
+# the drawn core: sim and plots draw it when it is missing or older than its script,
+# while make layout always redraws it
+GDS := build/gds/tia_core.gds
 # every configuration in signoff/, the drawn core first
 CONFIGS := signoff/tia_core.toml $(filter-out signoff/tia_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -22,16 +25,15 @@ signoff:
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # whole circuit at tt from power-up: kept code, output level and eye
-sim:
+sim: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # the README's plots, from runs at tt; needs matplotlib
-plots:
+plots: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(BUDGET_CONFIG) budget_noise --corner tt,ff_hot --out $(BUDGETS)/noise
 	$(PYTHON) doc/plots.py
-	$(PYTHON_EXE) layout/tia_core.py
 	$(PYTHON_EXE) layout/plot.py
 
 # crossings of the specification's ranges, outside CI; rewrites doc/notes/crossings.md
@@ -47,9 +49,12 @@ crossings:
 clean:
 	rm -rf build
 
-# the drawn core, build/gds/tia_core.gds; devices come from Magic's generator
+# the drawn core; devices come from Magic's generator
 .PHONY: layout
 layout:
+	$(PYTHON_EXE) layout/tia_core.py
+
+$(GDS): layout/tia_core.py
 	$(PYTHON_EXE) layout/tia_core.py
 
 # the datasheet's gain and noise budgets, outside CI; rewrites doc/budgets.md

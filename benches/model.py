@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
-from prodtest import measure, spice, trim  # noqa: E402
+from prodtest import measure, spice, tester, trim  # noqa: E402
 
 # In mission mode the test path's open switch hangs about 4.4 fF on out (test_path
 # bench, load_ff at tt). The blocks that use buffer directly carry it as this capacitor.
@@ -35,7 +35,6 @@ HIGH_UA = 20
 BITS = 1016
 SKIPPED_BITS = 16
 EYE_SETTLE = 4e-9
-TESTER_REPEATS = 64
 
 # one column group of wrdata for each vector, in this order
 VECTORS = {
@@ -207,14 +206,20 @@ def figures(folder, log, transistor_code):
 
     binary = compile_model(model_folder)
 
-    # production trim on the model, at test conditions, 64 noisy steps a code
+    # Production trim on the model at test conditions: noiseless steps read through the
+    # averaged tester with the model's own noise at out, input-referred density times its
+    # response at test conditions. The model has no test path, so the tester's own noise,
+    # which belongs to the path's 50 ohm, is left out.
     run_model(binary, model_folder, test, STEP, {
-        "mode": "trim", "repeats": TESTER_REPEATS, "step_time": trim.STEP_TIME, "edge": trim.STEP_EDGE,
+        "mode": "trim", "step_time": trim.STEP_TIME, "edge": trim.STEP_EDGE,
         "stop": trim.STEP_STOP, "low": trim.STEP_LOW_UA * 1e-6, "high": trim.STEP_HIGH_UA * 1e-6})
-    overshoots = {}
-    for code in trim.CODES:
-        time, value = spice.read_wrdata(model_folder / f"step{code}.txt")
-        overshoots[code] = measure.overshoot(time, value, trim.STEP_TIME, trim.SETTLE_WINDOW)
+    test_folder = model_folder / "test"
+    test_folder.mkdir(exist_ok=True)
+    run_model(binary, test_folder, test, IMPULSE_STEP, {"mode": "impulse", "duration": IMPULSE_LENGTH})
+    impedance = np.abs(impulse_response(test_folder / f"impulse_code{trim.NOISE_CODE}.txt", frequency))
+    density = impedance * np.sqrt(test["noise_white"] + test["noise_rising"] * frequency ** 2)
+    read = tester.NoisyTester(frequency, density, tester_noise=0).reader(SEED)
+    overshoots = {code: read(*spice.read_wrdata(model_folder / f"step{code}.txt"), code) for code in trim.CODES}
     model_code, model_ok = trim.pick(overshoots, trim.TARGET)
 
     # noiseless responses at the corner

@@ -15,15 +15,8 @@ LOADING_CODE = 4
 
 
 def session_deck(header, netlist):
-    """The step deck's circuit at test conditions, without its control block."""
-    lines = [
-        "* production trim at out and through the test path",
-        ".param b2=1 b1=0 b0=0",
-        *spice.front_end(header, netlist, ROOT, [f".temp {trim.TEST_TEMP}", f".param supply={trim.TEST_VDD}"],
-                         "vsupply vdd 0 {supply}", [trim.step_drive()]),
-        trim.STEP_OPTIONS,
-        ".end",
-    ]
+    lines = [*trim.step_circuit(header, netlist, ROOT, "production trim at out and through the test path", trim.AT_OUT.ten),
+             ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,11 +1,9 @@
 // Runs of the model for the model bench: impulse responses, a PRBS7 eye record, or trim steps
 module habfcg_model_run;
-  localparam int MAX_SAMPLES = 65536;
 
   habfcg_model dut();
 
   string mode, folder;
-  real record [0:MAX_SAMPLES-1];
   int file;
 
   task automatic open_file(input string name);
@@ -74,44 +72,33 @@ module habfcg_model_run;
     $fclose(file);
   endtask
 
-  // averaged noisy steps at every code, as a tester takes them
-  task automatic steps(input int repeats, input real step_time, input real edge_time, input real stop,
-                       input real low, input real high);
-    int chosen, repeat_index, index, count;
+  // noiseless steps at every code; the bench adds the averaged tester noise
+  task automatic steps(input real step_time, input real edge_time, input real stop, input real low, input real high);
+    int chosen, index, count;
     real time_now, current;
     count = $rtoi(stop / dut.step) + 1;
-    if (count > MAX_SAMPLES)
-      $fatal(1, "habfcg_model_run: %0d samples do not fit the record", count);
-    dut.noise_on = 1;
+    dut.noise_on = 0;
     for (chosen = 0; chosen < 8; chosen++) begin
       dut.configure(chosen);
-      for (index = 0; index < count; index++)
-        record[index] = 0.0;
-      for (repeat_index = 0; repeat_index < repeats; repeat_index++) begin
-        dut.clear();
-        for (index = 0; index < count; index++) begin
-          time_now = index * dut.step;
-          if (time_now <= step_time)
-            current = low;
-          else if (time_now < step_time + edge_time)
-            current = low + (high - low) * (time_now - step_time) / edge_time;
-          else
-            current = high;
-          dut.advance(current);
-          record[index] = record[index] + dut.out / repeats;
-        end
-      end
       open_file($sformatf("step%0d.txt", chosen));
       for (index = 0; index < count; index++) begin
-        check(record[index]);
-        $fwrite(file, "%.6e %.9e\n", index * dut.step, record[index]);
+        time_now = index * dut.step;
+        if (time_now <= step_time)
+          current = low;
+        else if (time_now < step_time + edge_time)
+          current = low + (high - low) * (time_now - step_time) / edge_time;
+        else
+          current = high;
+        dut.advance(current);
+        check(dut.out);
+        $fwrite(file, "%.6e %.9e\n", time_now, dut.out);
       end
       $fclose(file);
     end
   endtask
 
   initial begin
-    int chosen, bits, repeats;
+    int chosen, bits;
     real duration, bit_time, edge_time, average, high, low, settle, step_time, stop;
     dut.load_parameters();
     if (!($value$plusargs("mode=%s", mode) && $value$plusargs("folder=%s", folder)))
@@ -128,11 +115,11 @@ module habfcg_model_run;
         $fatal(1, "habfcg_model_run: an eye setting is missing");
       eye(chosen, bits, bit_time, edge_time, average, high, settle);
     end else if (mode == "trim") begin
-      if (!($value$plusargs("repeats=%d", repeats) && $value$plusargs("step_time=%f", step_time)
-            && $value$plusargs("edge=%f", edge_time) && $value$plusargs("stop=%f", stop)
-            && $value$plusargs("low=%f", low) && $value$plusargs("high=%f", high)))
+      if (!($value$plusargs("step_time=%f", step_time) && $value$plusargs("edge=%f", edge_time)
+            && $value$plusargs("stop=%f", stop) && $value$plusargs("low=%f", low)
+            && $value$plusargs("high=%f", high)))
         $fatal(1, "habfcg_model_run: a step setting is missing");
-      steps(repeats, step_time, edge_time, stop, low, high);
+      steps(step_time, edge_time, stop, low, high);
     end else
       $fatal(1, "habfcg_model_run: unknown mode %s", mode);
     $display("habfcg_model_run: %s done", mode);

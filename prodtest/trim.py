@@ -24,15 +24,30 @@ TEST_VDD = 1.8
 TEST_TEMP = 27
 
 STEP_TIME = 0.5e-9
-STEP_EDGE = 50e-12
 STEP_STOP = 5e-9
-MAX_STEP = 1e-12
+# 2 ps moves the readings by under 0.005 point from 1 ps and halves the steps' time
+MAX_STEP = 2e-12
 SETTLE_WINDOW = 1e-9
 STEP_OPTIONS = ".options reltol=1e-4 abstol=1e-12 vntol=1e-7"
 STEP_LOW_UA = 0
 STEP_HIGH_UA = 20
 
 CODES = range(8)
+
+# Tester and stimulus, as the datasheet quotes them. The edge is the time from 0 to 100 %
+# of a linear ramp. The tester's noise (V rms) is referred to its 50 ohm input and is white
+# up to its bandwidth, where its front end is taken as flat. The circuit's own noise at
+# the tester is counted up to the same bandwidth. Every code's reading averages AVERAGES
+# steps, enough to keep the noise's share of the peaking budget under about 0.1 dB (the
+# trim bench's peaking_noise_db). At 20 us a step that is at most 0.66 s for eight codes.
+STEP_EDGE = 50e-12
+STEP_EDGE_TOLERANCE = 15e-12
+TESTER_NOISE = 0.3e-3
+TESTER_BANDWIDTH = 8e9
+AVERAGES = 4096
+
+# The noise density at the tester is taken at this code, with the drive at the step's top
+NOISE_CODE = 4
 
 # Parts trimmed under mismatch spread evenly over the one code step below the peaking of
 # a part trimmed exactly to the target, so their mean plus 3 sigma lies this share of
@@ -94,7 +109,14 @@ THROUGH_PATH = Reading(1, "v(xtester.term)", PATH_TARGET, "path")
 
 
 def step_drive():
-    return f"vdrive drive 0 pwl(0 {STEP_LOW_UA} {STEP_TIME} {STEP_LOW_UA} {STEP_TIME + STEP_EDGE} {STEP_HIGH_UA})"
+    """The step source with its edge in the parameter edge.
+
+    A transient starts from the ramp's value at time 0, while .noise takes its operating
+    point at the dc value, the step's top.
+    """
+    return [f".param edge={STEP_EDGE:g}",
+            f"vdrive drive 0 dc {STEP_HIGH_UA} ac 1 pwl(0 {STEP_LOW_UA} {STEP_TIME:g} {STEP_LOW_UA} "
+            f"{{{STEP_TIME:g}+edge}} {STEP_HIGH_UA})"]
 
 
 def step_file(folder, code, reading):
@@ -107,63 +129,106 @@ def code_commands(code):
     return [f"alterparam b2={b2}", f"alterparam b1={b1}", f"alterparam b0={b0}", "reset"]
 
 
-def step_commands(code, folder, reading=THROUGH_PATH):
-    """Control lines of one step transient at a code, written to its step file."""
+def step_commands(code, folder, reading=THROUGH_PATH, edge=None):
+    """Control lines of one step transient at a code, written to its step file.
+
+    reset forgets every save, so the read node is saved after it. Storing only that node
+    keeps the transient from writing every node of the netlist at every time point.
+    """
     return [
         f"alterparam ten={reading.ten}",
+        *([] if edge is None else [f"alterparam edge={edge:.6g}"]),
         *code_commands(code),
+        f"save {reading.node}",
         f"tran {MAX_STEP} {STEP_STOP} 0 {MAX_STEP}",
         f"wrdata {step_file(folder, code, reading)} {reading.node}",
     ]
 
 
-def step_overshoot(folder, code, reading=THROUGH_PATH):
-    time, value = spice.read_wrdata(step_file(folder, code, reading))
+def noise_file(folder):
+    return folder / "noise_tester.txt"
+
+
+def noise_commands(folder):
+    """Control lines of the output noise density at the tester's 50 ohm, at test conditions."""
+    return [
+        f"alterparam ten={THROUGH_PATH.ten}",
+        *code_commands(NOISE_CODE),
+        f"noise {THROUGH_PATH.node} vdrive dec 20 1meg {TESTER_BANDWIDTH:g}",
+        "setplot previous",
+        f"wrdata {noise_file(folder)} onoise_spectrum",
+    ]
+
+
+def read_noise(folder):
+    """Frequency and output noise density (V/sqrt(Hz)) that noise_commands wrote."""
+    frequency, density = spice.read_wrdata(noise_file(folder))
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise measure.MeasurementError("noise at the tester: the density is negative or not finite")
+    return frequency, density
+
+
+def noiseless(time, value, code):
     return measure.overshoot(time, value, STEP_TIME, SETTLE_WINDOW)
 
 
-def step_deck(header, netlist, root, folder, readings=(THROUGH_PATH,)):
-    """Step transients at every code for each reading, at the test supply and temperature."""
-    lines = [
-        "* production trim steps",
+def step_overshoot(folder, code, reading=THROUGH_PATH, reader=noiseless):
+    time, value = spice.read_wrdata(step_file(folder, code, reading))
+    return reader(time, value, code)
+
+
+def step_circuit(header, netlist, root, title, ten=THROUGH_PATH.ten):
+    """Deck lines of the front end with the step drive at the test supply and temperature, without control."""
+    return [
+        f"* {title}",
         ".param b2=1 b1=0 b0=0",
         *spice.front_end(header, netlist, root, [f".temp {TEST_TEMP}", f".param supply={TEST_VDD}"],
-                         "vsupply vdd 0 {supply}", [step_drive()], ten=readings[0].ten),
+                         "vsupply vdd 0 {supply}", step_drive(), ten=ten),
         STEP_OPTIONS,
-        ".control",
     ]
+
+
+def step_deck(header, netlist, root, folder, readings=(THROUGH_PATH,), noise=False):
+    """Step transients at every code for each reading, at the test supply and temperature.
+
+    With noise, the density at the tester follows (read_noise).
+    """
+    lines = [*step_circuit(header, netlist, root, "production trim steps", readings[0].ten), ".control"]
     for reading in readings:
         for code in CODES:
             lines += step_commands(code, folder, reading)
+    if noise:
+        lines += noise_commands(folder)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def session_trim(session, folder, reading=THROUGH_PATH, setup=()):
+def session_trim(session, folder, reading=THROUGH_PATH, setup=(), reader=noiseless, edge=None):
     """The rule on steps run one code at a time in an open session, only as far as it asks.
 
     The session's circuit is the step deck's, without its control block, and setup holds
-    control lines sent before each step (a tester's capacitance, say). Returns (code, ok,
-    overshoots) with the codes that were measured.
+    control lines sent before each step (a tester's capacitance, say). reader turns a
+    step record and its code into an overshoot, and edge sets the step's edge. Returns
+    (code, ok, overshoots) with the codes that were measured.
     """
     overshoots = {}
 
     def tester(code):
-        session.command(*setup, *step_commands(code, folder, reading))
-        overshoots[code] = step_overshoot(folder, code, reading)
+        session.command(*setup, *step_commands(code, folder, reading, edge))
+        overshoots[code] = step_overshoot(folder, code, reading, reader)
         return overshoots[code]
 
     code, ok = pick(tester, reading.target)
     return code, ok, overshoots
 
 
-def production_trim(header, netlist, root, folder, readings=(THROUGH_PATH,)):
+def production_trim(header, netlist, root, folder, readings=(THROUGH_PATH,), noise=False):
     """Run the steps and apply the rule to the first reading. Returns (code, ok, overshoots).
 
     Every reading's steps are run at every code, and read_steps gives the others.
     """
     deck = folder / "trim_steps.sp"
-    deck.write_text(step_deck(header, netlist, root, folder, readings))
+    deck.write_text(step_deck(header, netlist, root, folder, readings, noise))
     spice.run(deck)
     overshoots = read_steps(folder, readings[0])
     code, ok = pick(overshoots, readings[0].target)
@@ -238,3 +303,14 @@ def highest_target(overshoots, peakings, budget=PEAKING_BUDGET_DB):
             if crossing < rise[code + 1]:
                 return crossing
     return rise[-1]
+
+
+def noise_share(spread, overshoots, peakings, target):
+    """Peaking (dB) of three standard deviations of the reading, at the local slope of peaking against overshoot.
+
+    spread is the reading's standard deviation, and the slope is that between the two
+    codes whose overshoots bracket target, as in peaking_at.
+    """
+    rise, peak = _rising_pair(overshoots, peakings, "noise share", "the overshoot")
+    code, _ = _bracket(rise, target, "noise share", "the overshoots of codes 0 to 7")
+    return 3 * spread * (peak[code + 1] - peak[code]) / (rise[code + 1] - rise[code])

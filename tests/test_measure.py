@@ -378,3 +378,59 @@ def test_session_on_a_broken_deck_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         with spice.Session(deck) as session:
             session.command("op")
+
+
+# peak estimate under noise
+
+def noisy_step(zeta, seed, rms, points=2501):
+    time = np.linspace(0, 5e-9, points)
+    clean = 0.4 + 0.01 * second_order_step(zeta, 2e9, time, 0.5e-9)
+    noise = np.random.default_rng(seed).normal(0, rms, time.size)
+    return time, clean, clean + noise
+
+
+@pytest.mark.parametrize("seed", range(5))
+def test_noisy_step_reads_its_noiseless_overshoot(seed):
+    # white noise of 0.5 % of the step on each 2 ps sample: the raw maximum of the same
+    # record reads 0.6 point high or more, the estimate within 0.3 point
+    time, clean, noisy = noisy_step(0.6, seed, 5e-5)
+    expected = math.exp(-math.pi * 0.6 / math.sqrt(1 - 0.36))
+    assert measure.overshoot(time, clean, 0.5e-9, 1e-9) == pytest.approx(expected, abs=2e-4)
+    assert measure.overshoot(time, noisy, 0.5e-9, 1e-9) == pytest.approx(expected, abs=3e-3)
+    after = time >= 0.5e-9
+    raw = (noisy[after].max() - noisy[time >= 4e-9].mean()) / 0.01
+    assert raw > expected + 0.006
+
+
+def test_peak_estimate_follows_a_skewed_peak():
+    # a step of a sharp second-order pair, 1.6 % peak, read within 0.02 point of its maximum
+    time = np.linspace(0, 5e-9, 5001)
+    value = second_order_step(0.3, 1.2e9, time, 0.5e-9) + second_order_step(0.8, 6e9, time, 0.5e-9)
+    after = time >= 0.5e-9
+    assert measure.peak(time, value, 0.5e-9, 4e-9) == pytest.approx(value[after].max(), abs=2e-4)
+
+
+def test_peak_of_a_rising_record_is_its_level_at_the_end_of_the_search():
+    time = np.linspace(0, 5e-9, 2501)
+    value = time / 5e-9
+    assert measure.peak(time, value, 0.5e-9, 4e-9) == pytest.approx(0.8 + 0.016, abs=0.002)
+
+
+def test_uniform_grid_keeps_a_uniform_record():
+    time = np.arange(2501) * measure.GRID
+    value = np.sin(time * 3e9)
+    grid, again = measure.uniform(time, value)
+    assert np.array_equal(grid, time)
+    assert np.array_equal(again, value)
+
+
+def test_garbled_peak_records_fail():
+    time, clean, _ = noisy_step(0.6, 0, 0)
+    with pytest.raises(MeasurementError):
+        measure.peak(time, clean, 0.5e-9, 0.6e-9)
+    garbled = clean.copy()
+    garbled[700] = math.inf
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time, garbled, 0.5e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.overshoot(time[:20], clean[:20], 0.5e-9, 1e-9)

@@ -138,11 +138,11 @@ and 11 s its eye.
 
 | Block | File | Ports |
 |---|---|---|
-| habfcg | circuits/habfcg.spice | vdd vss in out trim2 trim1 trim0 ten tout |
-| tia_core | circuits/tia_core.spice | vdd vss in o y yc sink sinkg trim2 trim1 trim0 icore |
+| habfcg | circuits/habfcg.spice | vdd vss in out trim2 trim1 trim0 ten tout vpd |
+| tia_core | circuits/tia_core.spice | vdd vss in o y yc sink sinkg trim2 trim1 trim0 icore vtrim |
 | trim_array | circuits/trim_array.spice | hi lo trim2 trim1 trim0 vdd vss |
 | buffer | circuits/buffer.spice | vdd vss in out ibuf level level_gate |
-| bias | circuits/bias.spice | vdd vss icore ibuf |
+| bias | circuits/bias.spice | vdd vss icore ibuf vtrim vpd |
 | test_buffer | circuits/test_buffer.spice | vdd vss in out ten |
 
 Three loops are brought out as pairs of ports and joined at the top level, so that the loop

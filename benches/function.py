@@ -105,7 +105,7 @@ def main():
     # drift of out over the 400 ns before the record: the bias must have settled
     print(f"pre_record_drift_mv = {1e3 * abs(levels['settled_out_v'] - levels['earlier_out_v']):.4g}")
 
-    time, value = spice.read_wrdata(folder / "prbs.txt")
+    time, value = spice.distinct_times(*spice.read_wrdata(folder / "prbs.txt"))
     keep = time >= SETTLE - BIT_TIME
     eye = measure.eye_opening(time[keep] - SETTLE, value[keep], bits, BIT_TIME, SKIPPED_BITS)
     print(f"eye_pct = {eye:.4g}")

@@ -24,7 +24,7 @@ UNTRIMMED = 4
 MODEL_SOURCES = ["model/habfcg_model.sv", "model/habfcg_model_run.sv"]
 
 IMPULSE_STEP = 1e-12
-IMPULSE_LENGTH = 10e-9
+IMPULSE_LENGTH = 25e-9
 STEP = 2e-12
 SEED = 20261222
 
@@ -215,7 +215,8 @@ def figures(folder, log, transistor_code):
         "stop": trim.STEP_STOP, "low": trim.STEP_LOW_UA * 1e-6, "high": trim.STEP_HIGH_UA * 1e-6})
     test_folder = model_folder / "test"
     test_folder.mkdir(exist_ok=True)
-    run_model(binary, test_folder, test, IMPULSE_STEP, {"mode": "impulse", "duration": IMPULSE_LENGTH})
+    run_model(binary, test_folder, test, IMPULSE_STEP,
+              {"mode": "impulse", "duration": IMPULSE_LENGTH, "code": trim.NOISE_CODE})
     impedance = np.abs(impulse_response(test_folder / f"impulse_code{trim.NOISE_CODE}.txt", frequency))
     density = impedance * np.sqrt(test["noise_white"] + test["noise_rising"] * frequency ** 2)
     read = tester.NoisyTester(frequency, density, tester_noise=0).reader(SEED)

@@ -152,6 +152,23 @@ def stage_impedance(frequency, gm5, cgs5, load, resistance):
     return (1 + s * resistance * cgs5) / (gm5 + s * (cgs5 + load) + s ** 2 * resistance * cgs5 * load)
 
 
+def stage_start(frequency, impedance):
+    """Starting (gm5, cgs5, cl, r) for the search, from one code's rational fit of Z5.
+
+    A single code's fit splits Cgs5 + CL poorly, and with a long gate string it can give
+    Cgs5 of either sign, so Cgs5 starts at no less than a fifth of the total capacitance
+    and the search over every code settles the split.
+    """
+    numerator, denominator = rational(frequency, 1 / impedance, 2, 1)
+    gm5, capacitance, second = numerator
+    time_constant = denominator[1]
+    if not (gm5 > 0 and capacitance > 0 and second > 0 and time_constant > 0):
+        raise FitError("output stage fit: a coefficient is not positive")
+    load = min(second / time_constant, 0.8 * capacitance)
+    cgs5 = capacitance - load
+    return gm5, cgs5, load, time_constant / cgs5
+
+
 def output_stage_codes(frequency, impedances, low=20e6, high=10e9, iterations=60):
     """(gm5, cgs5, cl, resistances) of Z5 fitted to every code at once, R alone moving with the code.
 
@@ -163,7 +180,7 @@ def output_stage_codes(frequency, impedances, low=20e6, high=10e9, iterations=60
         raise FitError("output stage fit: need at least two codes")
     bands = [band(frequency, impedance, low, high, f"output stage fit, code {code}")
              for code, impedance in enumerate(impedances)]
-    singles = np.array([output_stage(*each, low=low, high=high) for each in bands])
+    singles = np.array([stage_start(*each) for each in bands])
     start = np.concatenate([np.mean(singles[:, :3], axis=0), singles[:, 3]])
     parameters = np.log(start)
 

@@ -1,5 +1,5 @@
-// Real-number model of habfcg, advanced by one fixed time step per call. The photodiode, bond
-// wire and the FCG core's input form one small linear network, integrated with the trapezoidal
+// Real-number model of habfcg, advanced by one fixed time step per call. The photodiode, its
+// return filter, the bond wire and the FCG core's input form one small linear network, integrated with the trapezoidal
 // rule. M1's drain current then drives M5's stage and the buffer, each a bilinear section of
 // its own transfer function. Seeded input-referred noise is added to the photocurrent.
 
@@ -38,7 +38,7 @@ module bilinear_section;
 endmodule
 
 module habfcg_model;
-  localparam int STATES = 6;
+  localparam int STATES = 8;
   localparam real PI = 3.14159265358979;
 
   // bench photodiode, bond wire and pad
@@ -48,6 +48,12 @@ module habfcg_model;
   localparam real L_BOND = 1e-9;
   localparam real R_BOND = 0.251;
   localparam real C_PAD = 60e-15;
+
+  // the photodiode's return filter in bias, vdd to vpd, at its nominal values
+  localparam real R_RETURN_OUTER = 300.0;
+  localparam real C_RETURN_OUTER = 1e-12;
+  localparam real R_RETURN_INNER = 700.0;
+  localparam real C_RETURN_INNER = 3e-12;
 
   // input stage: Yin(s) = gm2(s) + s Cin + (gm1 + s Cgs1)(1 + A(s))
   real gm1, cgs1, c_in;
@@ -70,7 +76,7 @@ module habfcg_model;
   int code;
 
   // network capacitance x' + conductance x = source u, with the states v_diode, i_bond,
-  // v_in, m2_lag, loop_w and loop_w_rate (rows in units of their own equation)
+  // v_in, m2_lag, loop_w, loop_w_rate, v_return and v_filter (rows in units of their own equation)
   real capacitance [0:STATES-1][0:STATES-1];
   real conductance [0:STATES-1][0:STATES-1];
   real source [0:STATES-1];
@@ -166,11 +172,23 @@ module habfcg_model;
     conductance[0][1] = 1.0;
     source[0] = 1.0;
 
-    // bond wire: L i_bond' = v_diode - (R_contact + R_bond) i_bond - v_in
+    // bond wire: L i_bond' = v_diode + v_return - (R_contact + R_bond) i_bond - v_in
     capacitance[1][1] = L_BOND;
     conductance[1][0] = -1.0;
     conductance[1][1] = R_CONTACT + R_BOND;
     conductance[1][2] = 1.0;
+    conductance[1][6] = -1.0;
+
+    // return at vpd: C_inner v_return' = -i_bond - (v_return - v_filter) / R_inner
+    capacitance[6][6] = C_RETURN_INNER;
+    conductance[6][1] = 1.0;
+    conductance[6][6] = 1.0 / R_RETURN_INNER;
+    conductance[6][7] = -1.0 / R_RETURN_INNER;
+
+    // first section: C_outer v_filter' = (v_return - v_filter) / R_inner - v_filter / R_outer
+    capacitance[7][7] = C_RETURN_OUTER;
+    conductance[7][7] = 1.0 / R_RETURN_INNER + 1.0 / R_RETURN_OUTER;
+    conductance[7][6] = -1.0 / R_RETURN_INNER;
 
     // input node: (C_pad + Cin) v_in' = i_bond - gm2(s) v_in - (gm1 + s Cgs1)(1 + A) v_in
     // with A v_in = loop_gain w, and gm2 rising from gm2_low to gm2_high above M2's lag pole
@@ -255,24 +273,31 @@ module habfcg_model;
     input_now = photocurrent + noise;
     sum = last_input + input_now;
     last_input = input_now;
-    next[0] = update[0][0] * state[0] + update[0][1] * state[1] + update[0][2] * state[2]
-            + update[0][3] * state[3] + update[0][4] * state[4] + update[0][5] * state[5] + drive[0] * sum;
-    next[1] = update[1][0] * state[0] + update[1][1] * state[1] + update[1][2] * state[2]
-            + update[1][3] * state[3] + update[1][4] * state[4] + update[1][5] * state[5] + drive[1] * sum;
-    next[2] = update[2][0] * state[0] + update[2][1] * state[1] + update[2][2] * state[2]
-            + update[2][3] * state[3] + update[2][4] * state[4] + update[2][5] * state[5] + drive[2] * sum;
-    next[3] = update[3][0] * state[0] + update[3][1] * state[1] + update[3][2] * state[2]
-            + update[3][3] * state[3] + update[3][4] * state[4] + update[3][5] * state[5] + drive[3] * sum;
-    next[4] = update[4][0] * state[0] + update[4][1] * state[1] + update[4][2] * state[2]
-            + update[4][3] * state[3] + update[4][4] * state[4] + update[4][5] * state[5] + drive[4] * sum;
-    next[5] = update[5][0] * state[0] + update[5][1] * state[1] + update[5][2] * state[2]
-            + update[5][3] * state[3] + update[5][4] * state[4] + update[5][5] * state[5] + drive[5] * sum;
+    // written out, since Icarus runs a loop here several times slower
+    next[0] = update[0][0] * state[0] + update[0][1] * state[1] + update[0][2] * state[2] + update[0][3] * state[3]
+            + update[0][4] * state[4] + update[0][5] * state[5] + update[0][6] * state[6] + update[0][7] * state[7] + drive[0] * sum;
+    next[1] = update[1][0] * state[0] + update[1][1] * state[1] + update[1][2] * state[2] + update[1][3] * state[3]
+            + update[1][4] * state[4] + update[1][5] * state[5] + update[1][6] * state[6] + update[1][7] * state[7] + drive[1] * sum;
+    next[2] = update[2][0] * state[0] + update[2][1] * state[1] + update[2][2] * state[2] + update[2][3] * state[3]
+            + update[2][4] * state[4] + update[2][5] * state[5] + update[2][6] * state[6] + update[2][7] * state[7] + drive[2] * sum;
+    next[3] = update[3][0] * state[0] + update[3][1] * state[1] + update[3][2] * state[2] + update[3][3] * state[3]
+            + update[3][4] * state[4] + update[3][5] * state[5] + update[3][6] * state[6] + update[3][7] * state[7] + drive[3] * sum;
+    next[4] = update[4][0] * state[0] + update[4][1] * state[1] + update[4][2] * state[2] + update[4][3] * state[3]
+            + update[4][4] * state[4] + update[4][5] * state[5] + update[4][6] * state[6] + update[4][7] * state[7] + drive[4] * sum;
+    next[5] = update[5][0] * state[0] + update[5][1] * state[1] + update[5][2] * state[2] + update[5][3] * state[3]
+            + update[5][4] * state[4] + update[5][5] * state[5] + update[5][6] * state[6] + update[5][7] * state[7] + drive[5] * sum;
+    next[6] = update[6][0] * state[0] + update[6][1] * state[1] + update[6][2] * state[2] + update[6][3] * state[3]
+            + update[6][4] * state[4] + update[6][5] * state[5] + update[6][6] * state[6] + update[6][7] * state[7] + drive[6] * sum;
+    next[7] = update[7][0] * state[0] + update[7][1] * state[1] + update[7][2] * state[2] + update[7][3] * state[3]
+            + update[7][4] * state[4] + update[7][5] * state[5] + update[7][6] * state[6] + update[7][7] * state[7] + drive[7] * sum;
     state[0] = next[0];
     state[1] = next[1];
     state[2] = next[2];
     state[3] = next[3];
     state[4] = next[4];
     state[5] = next[5];
+    state[6] = next[6];
+    state[7] = next[7];
 
     // M1's drain current falls as in rises, so o rises
     drain_current = gm1_drain * (state[2] + loop_gain * state[4]);

@@ -17,12 +17,12 @@ module habfcg_model_run;
       $fatal(1, "habfcg_model_run: the output is not finite at code %0d", dut.code);
   endtask
 
-  // noiseless impulse response of one ampere-second at every code
-  task automatic impulses(input real duration);
+  // noiseless impulse response of one ampere-second at codes first to last
+  task automatic impulses(input real duration, input int first, input int last);
     int chosen, index, count;
     count = $rtoi(duration / dut.step);
     dut.noise_on = 0;
-    for (chosen = 0; chosen < 8; chosen++) begin
+    for (chosen = first; chosen <= last; chosen++) begin
       dut.configure(chosen);
       open_file($sformatf("impulse_code%0d.txt", chosen));
       for (index = 0; index < count; index++) begin
@@ -106,7 +106,12 @@ module habfcg_model_run;
     if (mode == "impulse") begin
       if (!$value$plusargs("duration=%f", duration))
         $fatal(1, "habfcg_model_run: duration is needed");
-      impulses(duration);
+      if ($value$plusargs("code=%d", chosen)) begin
+        if (chosen < 0 || chosen > 7)
+          $fatal(1, "habfcg_model_run: code %0d is not 0 to 7", chosen);
+        impulses(duration, chosen, chosen);
+      end else
+        impulses(duration, 0, 7);
     end else if (mode == "eye") begin
       if (!($value$plusargs("code=%d", chosen) && $value$plusargs("bits=%d", bits)
             && $value$plusargs("bit_time=%f", bit_time) && $value$plusargs("edge=%f", edge_time)

@@ -119,12 +119,16 @@ module habfcg_model_tb;
     dut.seed = 1;
     dut.step = 2e-12;
     checked = 1'b0;
+    // the diode's shunt takes its share against the loop through the return filter and in
     reference = dut.buffer_gain * dut.gm1_drain * (1.0 + dut.loop_gain)
-                / (dut.gm2_low + dut.gm1 * (1.0 + dut.loop_gain)) / dut.gm5;
+                / (dut.gm2_low + dut.gm1 * (1.0 + dut.loop_gain)) / dut.gm5
+                / (1.0 + dut.G_SHUNT * (dut.R_CONTACT + dut.R_BOND + dut.R_RETURN_OUTER + dut.R_RETURN_INNER
+                                        + 1.0 / (dut.gm2_low + dut.gm1 * (1.0 + dut.loop_gain))));
     for (index = 0; index < 8; index++) begin
       dut.noise_on = 0;
       dut.configure(index);
-      repeat (2500)
+      // the return filter settles in a few ns
+      repeat (10000)
         dut.advance(20e-6);
       expect_near($sformatf("settled out at code %0d (mV)", index), 1e3 * (dut.out - dut.out_level),
                   1e3 * 20e-6 * reference, 0.005 * 1e3 * 20e-6 * reference);

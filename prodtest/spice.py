@@ -150,6 +150,20 @@ def read_wrdata(path, complex_values=False):
     return table[:, 0], table[:, 1]
 
 
+def distinct_times(time, value):
+    """The record without repeated time points; ngspice can write a breakpoint twice.
+
+    A repeat keeps its last value. A time that falls back is left in, so the measurement
+    that reads the record still refuses it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("distinct times: need two equal 1-D arrays")
+    keep = np.append(np.diff(time) != 0, True)
+    return time[keep], value[keep]
+
+
 def trim_pins(supply="supply"):
     """Each trim pin through 1 kOhm from the supply or 0, by the parameters b2, b1 and b0."""
     return [line for pin in (2, 1, 0)

@@ -10,14 +10,15 @@ from . import measure, spice
 # against PATH_TARGET. The rule at out in mission mode, against TARGET, is the reference
 # that the path must agree with, and the model's trim uses it too. PATH_TARGET is the path's
 # reading, at tt and a 1.0 pF tester, of a part whose overshoot at out is exactly TARGET,
-# taken between codes 3 and 4 of the extracted tt run (path_target_pct of the trim bench).
-# TARGET is chosen so that PATH_TARGET sits in the middle of the path readings between code
-# 3 and code 4 (8.27 and 9.09 % at worst over tt, ss, ff and the two crossings of passives
-# against transistors, with testers of 0.7 to 1.3 pF, observation bench). At out, code 3
-# reads at most 8.56 % and code 4 at least 10.18 % at the corners, and the highest target
-# that the peaking budget allows is 11.4 % at ff_cold (target_limit_pct, CI run of c5e57f7).
-TARGET = 0.092
-PATH_TARGET = 0.0865
+# taken between codes 3 and 4 (path_target_pct of the trim bench).
+# TARGET is held under the lowest target that the peaking budget allows with the tester's
+# noise, 9.3 % at ff_cold (target_limit_noisy_pct), and placed so that PATH_TARGET sits in
+# the middle of the path readings between code 3 (7.28 % at most) and code 4 (8.51 % at
+# least) over tt, ss and ff. The fixed segment of the string (xrf) then puts TARGET a third
+# of the way from code 3 to code 4 at tt. Trim bench on the extracted core, working tree of
+# 2026-12-22 after the redrawn M5 and the quiet rails.
+TARGET = 0.081
+PATH_TARGET = 0.0794
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8

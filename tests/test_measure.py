@@ -434,3 +434,21 @@ def test_garbled_peak_records_fail():
         measure.overshoot(time, garbled, 0.5e-9, 1e-9)
     with pytest.raises(MeasurementError):
         measure.overshoot(time[:20], clean[:20], 0.5e-9, 1e-9)
+
+
+def test_distinct_times_drops_a_repeated_point_and_keeps_its_last_value():
+    time, value = spice.distinct_times([0, 1, 1, 2], [5, 6, 7, 8])
+    assert list(time) == [0, 1, 2]
+    assert list(value) == [5, 7, 8]
+
+
+def test_distinct_times_leaves_a_falling_time_for_the_measurement_to_refuse():
+    time, value = spice.distinct_times(np.arange(10.0)[[0, 1, 2, 4, 3, 5, 6, 7, 8, 9]], np.arange(10.0))
+    assert time.size == 10
+    with pytest.raises(MeasurementError):
+        measure.step_swing(time, value, 2.5, 2)
+
+
+def test_distinct_times_of_unequal_arrays_fails():
+    with pytest.raises(MeasurementError):
+        spice.distinct_times([0, 1, 2], [0, 1])

@@ -452,6 +452,146 @@ to the pad at any corner or tester; the dip on out when ten falls (4.7 to 7.5 mV
 1 ns) leaves out and the buffer's gate settled to 0.1 uV within 5 us; 7.99 mW at tt in test
 mode for the planned sizes.
 
+Review of the design as built
+-----------------------------
+
+With every row of the specification signed off, a reviewer who had no part in the design
+read the netlists, the layout script, the extracted core and the CI run's decks and logs,
+and ran single-corner decks of its own on the CI's extracted cells. Its independent AC and
+noise decks reproduced the signoff table at all five corners (for example ff_cold 56.42
+dBOhm, 3.82 GHz and 0.69 dB at code 3, with the noise within 0.4 %). The faults it could
+show, and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 44
+     - out follows the supply. At tt and code 3, 1 V of AC on vdd gave 0.98 V at out at
+       1 MHz, 1.10 V at 100 MHz and 1.54 V at 1 GHz, because M5's drain and its whole gate
+       string, the photodiode's 200 fF and both p-well junctions returned to vdd. With about
+       856 Ohm of transimpedance each millivolt of supply noise was about 1.3 uA at the
+       input, more than the whole noise row.
+     - high
+     - M5's gate string and the trim switches' n-wells hang from vtrim, filtered off vdd in
+       bias (186 kOhm and 2 pF). The photodiode returns through its own pin vpd, filtered to
+       vss in two sections (51 MHz). The follower's drain sits under a native cascode.
+       R2 and R3 stay on vdd. The gain fell from -9.5 to -12.4 dB at tt, but ff_hot stays
+       about 1 dB short of the project's -12 dB after four recorded attempts (case 49).
+     - row supply_rejection (supply bench, five corners), which stands in signoff/pending
+       with its best figure; the note on the supply paths holds the budget and the attempts
+   * - 45
+     - The trim was centred on a netlist that missed M5's gate resistance. M5 was one 7 um by
+       0.6 um finger contacted at one end through one licon, hiding about 357 Ohm at tt and
+       458 Ohm at high resistors, where a code step is about 220 Ohm. M6 hid about 630 Ohm in
+       series with R3. M5's well junction was also counted twice, Magic's part and the kit's
+       whole figure.
+     - high
+     - M5 is five 1.4 um fingers and M6 four 1 um fingers, each gate strapped at both ends
+       (M5 through two licons at each end). M5 now hides 11.6 Ohm at tt and 16.3 Ohm at high
+       resistors, M6 32 to 43 Ohm, under 4 % of R3. The top level adds only the part of M5's
+       well junction that Magic misses. The trim was centred again (xrf 6.5 um, target
+       8.1 % at out).
+     - the notes on the gate resistance and on the well junction counted twice; rows
+       peaking_mismatch, bandwidth_mismatch and trim_code_mismatch on the redrawn core
+   * - 46
+     - The tester could not resolve the code. At test conditions the step at the tester is
+       about 4.5 mV, a code moves its overshoot by about 0.09 mV and the circuit's own noise
+       there is 0.22 mV rms. With 64 averages and the record's raw maximum about a fifth of
+       the trials kept the wrong code, a single shot kept code 0 in 299 of 300, and a 100 ps
+       edge moved the readings by as much as the margin.
+     - high
+     - The peak is read from a quartic fitted to the record around its highest point, which
+       noise does not bias. The tester's figures are stated once (edge 50 +/- 15 ps, 0.3 mV
+       rms to 8 GHz, 4096 averages), the lean mismatch bench trims each sample through that
+       noise at a drawn edge, and a trials bench runs the procedure 1000 times at each edge.
+     - unit cases of the peak estimate and the noise; row trim_code_distance (trim_trials
+       bench at tt, ss_cold and ff_cold); the mismatch rows of the lean trim bench
+   * - 47
+     - On a fresh clone `make sim` stopped, because build/gds/tia_core.gds exists only once
+       `make layout` has run.
+     - medium
+     - make sim and make plots draw the core first when its GDS is missing or older than
+       its script.
+     - a run of make sim on a fresh clone with an empty HOME, timed in the README
+   * - 48
+     - signoff's table says "met on the schematic" for every row, because bias, buffer and
+       test_buffer are not drawn, and the specification's rows ask for extracted
+       transistors.
+     - medium
+     - Not built yet. The three blocks and the whole IP are drawn with the next piece of
+       work, each with its own analog configuration.
+     - open: listed in signoff/pending
+
+Review of the plan after the specification
+------------------------------------------
+
+One reader who had no part in the plan read the requirements, the plan's section on the
+work after the specification, rows 44 to 48 and the netlists as built, and worked the cases
+by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 49
+     - Filtering M6's gate string with M5's makes the supply gain worse. Above the sink loop
+       about 0.81 vdd/R2 flows through M2 and M1 into o (-8 dB at tt from R2 alone), and R3
+       on vdd lifts y against M3's -1.5 x, which cancels about 60 % of that. R2 itself
+       carries 0.4 to 0.55 mA and cannot be filtered.
+     - high
+     - Only M5's string is filtered, and R3 stays on vdd with R2. Every path is budgeted at
+       every corner. The core's R2, R3 and M6 group alone is -7.2 dB at ff_hot, so -12 dB is
+       out of reach single-ended with the core as it is. The row stays open with its best
+       figure until the limiting amplifier's reference output closes it.
+     - row supply_rejection; the path budget in the note on the supply paths
+   * - 50
+     - Up to 10 fF of top-level wiring at o was seen by no trim row, and 20 fF at o had moved
+       the kept code by 2.5 steps.
+     - high
+     - 10 fF stands at o in the top level as a marked estimate (subcircuit o_loads, also
+       used by the block benches), and the trim was centred with it in place. The whole
+       IP's extraction replaces it when the IP is drawn.
+     - trim, trim_lean and observation benches; the IP's own trim rows come with the next
+       piece of work
+   * - 51
+     - Power-down with light on: the photodiode's current has nowhere to go, and in would
+       rise past vdd.
+     - high
+     - Not built yet. The power-down pin, its pd-gated path from in to vss and its rows come
+       with the next piece of work.
+     - open: listed in signoff/pending
+   * - 52
+     - A wrong-code rate measures where three nominal readings land, not silicon. Mismatch
+       spreads real parts over a whole step, so a few percent keep a neighbour code at any
+       averaging, at a cost of about a tenth of a code of peaking.
+     - medium
+     - The mismatch rows carry the tester's noise and edge, the averages are sized so that
+       the top, 0.37 of a step and the noise's share stay within 1.2 dB (trim bench,
+       peaking_budget_db), and the trials row asks only that no trial keeps a code two or
+       more away.
+     - rows trim_code_distance, peaking_mismatch, bandwidth_mismatch and trim_code_mismatch
+   * - 53
+     - Deep n-wells tied through the gate string's slow filter are weakly tied: 16 uA of
+       substrate current through 80 kOhm or more pulls the well down by volts and can fire
+       the p-well, deep n-well, substrate thyristor. The trim switches' n-wells on vdd
+       forward-bias their p+ on the filtered string when vdd falls faster than the filter.
+     - high
+     - M5's deep n-well stays on vdd, and the follower's too. The trim switches' n-wells sit
+       on vtrim with the string they switch.
+     - LVS of signoff/tia_core.toml (vtrim and vdd are separate nets in the drawn core); the
+       note on the supply paths
+
 Where the built design departs from the reviewed plan
 -----------------------------------------------------
 
@@ -470,6 +610,9 @@ rows named in the tables above or in the README:
 - The well junctions of M5 and the follower stand as capacitors of the kit's pw2dn figure,
   scaled by its process factor, because the kit's element stalls transients (case 36).
 - The replicas of M1 and M2 are four times larger (120 uA into M1's replica), to cut the
-  trim's spread under mismatch, and the trim string has a fixed 2.1 um segment at M5's gate
-  end that centres it on the extracted core.
+  trim's spread under mismatch, and the trim string has a fixed segment at M5's gate end
+  that centres it on the extracted core (6.5 um since M5 was redrawn, case 45).
 - habfcg has two more pins, ten and tout, for the test path (cases 35 and 39 to 43).
+- habfcg has one more pin, vpd, the photodiode's filtered return, and tia_core a port vtrim
+  for the trim string's filtered rail (case 44).
+- The buffer's follower and its replica have their drains under a native cascode (case 44).

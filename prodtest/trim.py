@@ -12,13 +12,14 @@ from . import measure, spice
 # reading, at tt and a 1.0 pF tester, of a part whose overshoot at out is exactly TARGET,
 # taken between codes 3 and 4 (path_target_pct of the trim bench).
 # TARGET is held under the lowest target that the peaking budget allows with the tester's
-# noise, 9.3 % at ff_cold (target_limit_noisy_pct), and placed so that PATH_TARGET sits in
-# the middle of the path readings between code 3 (7.28 % at most) and code 4 (8.51 % at
-# least) over tt, ss and ff. The fixed segment of the string (xrf) then puts TARGET a third
-# of the way from code 3 to code 4 at tt. Trim bench on the extracted core, working tree of
-# 2026-12-22 after the redrawn M5 and the quiet rails.
+# noise, 9.2 % at ff_cold (target_limit_noisy_pct). The fixed segment of the string (xrf)
+# then sets where the codes fall. Mismatch spreads the kept code with a sigma of about 0.9
+# code at the ss test conditions, so a nominal ss part must sit about 0.8 of the way from
+# code 3 to code 4 for the 3 sigma range to stay within 0.5 to 6.5. The nearest code's path
+# reading then lies at least 0.34 point from PATH_TARGET at tt, ss and ff. Trim bench on the
+# extracted core with xrf at 6.5 um, working tree of 2026-12-22.
 TARGET = 0.081
-PATH_TARGET = 0.0794
+PATH_TARGET = 0.0786
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8

@@ -19,6 +19,9 @@ from prodtest import measure, spice, tester, trim  # noqa: E402
 PATH_LOAD = "5f"
 
 SWEEP = "dec 40 1meg 30g"
+# M5's stage is fitted up to 5 GHz. Above it the distributed gate string and M1's drains
+# pull a second-order fit off its peak, which then reads 0.1 dB low.
+STAGE_FIT_HIGH = 5e9
 REFERENCE_HZ = 10e6
 UNTRIMMED = 4
 MODEL_SOURCES = ["model/habfcg_model.sv", "model/habfcg_model_run.sv"]
@@ -48,7 +51,12 @@ VECTORS = {
     "forward_o": "v(o_fwd)",
     "stage_o": "v(o_stage)",
     "stage_out": "v(out_stage)",
+    "return": "v(vpd_return)",
 }
+
+# the photodiode's return filter in bias at its nominal values: outer resistor, outer
+# capacitor, inner resistor, inner capacitor at vpd; the corner's values are scaled from them
+RETURN_NOMINAL = (300.0, 1e-12, 700.0, 3e-12)
 
 CONDITIONS = {
     "corner": [],
@@ -92,6 +100,11 @@ def blocks_deck(header, netlist, folder, kept):
         *block("fwd", ["chold_fwd in_fwd held_fwd 1", "vheld_fwd held_fwd 0 dc 0",
                        "lloop_fwd y_fwd yc_fwd 1k", "cdrive_fwd yc_fwd acdrive_fwd 1",
                        "vdrive_fwd acdrive_fwd 0 dc 0 ac 1"]),
+        "* the photodiode's return filter alone, current into vpd",
+        "xbias_return vdd 0 icore_return ibuf_return vtrim_return vpd_return bias",
+        "rcore_return icore_return 0 10k",
+        "rbuffer_return ibuf_return 0 10k",
+        "ireturn 0 vpd_return dc 0 ac 1",
         "* loop closed, in held, current into o",
         *block("stage", ["chold_stage in_stage 0 1", "vloop_stage y_stage yc_stage 0", "iinject_stage 0 o_stage dc 0 ac 1"]),
         ".control",
@@ -125,7 +138,7 @@ def parameters(folder, label, log, kept):
     gm1, cgs1 = fit.admittance(frequency, blocks["forward_current"] / blocks["forward_yc"])
     low, high, lag, capacitance = fit.input_admittance(frequency, -blocks["open_current"] / blocks["open_in"])
     gm5, cgs5, load, resistances, stage_error = fit.output_stage_codes(
-        frequency, [each[1]["stage_o"] for each in responses])
+        frequency, [each[1]["stage_o"] for each in responses], high=STAGE_FIT_HIGH)
     impedance = blocks["stage_o"]
     gm1_drain = fit.drain_transconductance(frequency, blocks["open_o"] / blocks["open_in"] / impedance,
                                            blocks["forward_o"] / blocks["forward_yc"] / impedance, loop_gain)
@@ -135,7 +148,13 @@ def parameters(folder, label, log, kept):
     white, rising = fit.noise_shape(noise_frequency, 1e-6 * density)
     noise = noise_at_out(noise_frequency, 1e-6 * density, white, rising, frequency, responses[kept][1]["out"])
 
+    outer, outer_capacitor, inner, inner_capacitor = RETURN_NOMINAL
+    resistance_scale, capacitance_scale = fit.return_scales(frequency, blocks["return"], outer + inner,
+                                                            inner_capacitor)
+
     values = {
+        "r_return_outer": outer * resistance_scale, "c_return_outer": outer_capacitor * capacitance_scale,
+        "r_return_inner": inner * resistance_scale, "c_return_inner": inner_capacitor * capacitance_scale,
         "gm1": gm1, "cgs1": cgs1, "c_in": capacitance - cgs1,
         "gm2_low": low - gm1, "gm2_high": high - gm1, "tau_m2": lag,
         "loop_gain": loop_gain, "loop_tau1": tau1, "loop_tau2": tau2,

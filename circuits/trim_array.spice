@@ -19,6 +19,6 @@ xr2_3 r2_3 n3 vss sky130_fd_pr__res_high_po_2p85 l=1.65
 xs2 n2 trim2 n3 vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 nf=3 ad=1.015 as=1.015 pd=8.16 ps=8.16 $ quarter of xs0
 
 * fixed part, at the M5 gate end below the smallest switch
-xrf n3 lo vss sky130_fd_pr__res_high_po_2p85 l=6.5 $ centres the range on the extracted core
+xrf n3 lo vss sky130_fd_pr__res_high_po_2p85 l=6.6 $ centres the range on the extracted core
 
 .ends trim_array

@@ -495,7 +495,7 @@ show, and what was done with each:
      - M5 is five 1.4 um fingers and M6 four 1 um fingers, each gate strapped at both ends
        (M5 through two licons at each end). M5 now hides 11.6 Ohm at tt and 16.3 Ohm at high
        resistors, M6 32 to 43 Ohm, under 4 % of R3. The top level adds only the part of M5's
-       well junction that Magic misses. The trim was centred again (xrf 6.5 um, target
+       well junction that Magic misses. The trim was centred again (xrf 6.6 um, target
        8.1 % at out).
      - the notes on the gate resistance and on the well junction counted twice; rows
        peaking_mismatch, bandwidth_mismatch and trim_code_mismatch on the redrawn core
@@ -611,7 +611,7 @@ rows named in the tables above or in the README:
   scaled by its process factor, because the kit's element stalls transients (case 36).
 - The replicas of M1 and M2 are four times larger (120 uA into M1's replica), to cut the
   trim's spread under mismatch, and the trim string has a fixed segment at M5's gate end
-  that centres it on the extracted core (6.5 um since M5 was redrawn, case 45).
+  that centres it on the extracted core (6.6 um since M5 was redrawn, case 45).
 - habfcg has two more pins, ten and tout, for the test path (cases 35 and 39 to 43).
 - habfcg has one more pin, vpd, the photodiode's filtered return, and tia_core a port vtrim
   for the trim string's filtered rail (case 44).

@@ -245,6 +245,25 @@ def drain_transconductance(frequency, open_gain, forward_gain, loop_gain, low=20
     return value
 
 
+def return_scales(frequency, impedance, resistance, capacitance):
+    """(resistance scale, capacitance scale) of an RC return filter from its impedance.
+
+    resistance is the filter's nominal series resistance in all and capacitance the
+    nominal capacitor at its output. At the lowest frequency the filter is its resistance,
+    and at the highest it is that capacitor alone, so each scale is read at one end.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 2:
+        raise FitError("return filter: need two equal 1-D arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))) or np.any(np.diff(frequency) <= 0):
+        raise FitError("return filter: a value is not finite, or the frequencies do not rise")
+    low, high = impedance[0], impedance[-1]
+    if not (low.real > 0 and high.imag < 0 and abs(low.imag) < 0.05 * low.real and abs(high.real) < 0.05 * abs(high.imag)):
+        raise FitError("return filter: the sweep does not reach a resistive low end and a capacitive high end")
+    return low.real / resistance, -1 / (2 * math.pi * frequency[-1] * high.imag) / capacitance
+
+
 def frequency_response(time, value, frequency):
     """Response at each frequency of a sampled impulse response of unit area: a direct DFT.
 

@@ -49,11 +49,8 @@ module habfcg_model;
   localparam real R_BOND = 0.251;
   localparam real C_PAD = 60e-15;
 
-  // the photodiode's return filter in bias, vdd to vpd, at its nominal values
-  localparam real R_RETURN_OUTER = 300.0;
-  localparam real C_RETURN_OUTER = 1e-12;
-  localparam real R_RETURN_INNER = 700.0;
-  localparam real C_RETURN_INNER = 3e-12;
+  // the photodiode's return filter in bias: R_outer from vdd, C_outer, R_inner to vpd, C_inner
+  real r_return_outer, c_return_outer, r_return_inner, c_return_inner;
 
   // input stage: Yin(s) = gm2(s) + s Cin + (gm1 + s Cgs1)(1 + A(s))
   real gm1, cgs1, c_in;
@@ -108,7 +105,10 @@ module habfcg_model;
           && $value$plusargs("buffer_gain=%f", buffer_gain) && $value$plusargs("buffer_pole_hz=%f", buffer_pole_hz)
           && $value$plusargs("out_level=%f", out_level) && $value$plusargs("noise_white=%f", noise_white)
           && $value$plusargs("noise_rising=%f", noise_rising) && $value$plusargs("seed=%d", seed)
-          && $value$plusargs("step=%f", step)))
+          && $value$plusargs("step=%f", step) && $value$plusargs("r_return_outer=%f", r_return_outer)
+          && $value$plusargs("c_return_outer=%f", c_return_outer)
+          && $value$plusargs("r_return_inner=%f", r_return_inner)
+          && $value$plusargs("c_return_inner=%f", c_return_inner)))
       $fatal(1, "habfcg_model: a parameter is missing");
     for (index = 0; index < 8; index++) begin
       name = $sformatf("r_gate%0d=%%f", index);
@@ -180,15 +180,15 @@ module habfcg_model;
     conductance[1][6] = -1.0;
 
     // return at vpd: C_inner v_return' = -i_bond - (v_return - v_filter) / R_inner
-    capacitance[6][6] = C_RETURN_INNER;
+    capacitance[6][6] = c_return_inner;
     conductance[6][1] = 1.0;
-    conductance[6][6] = 1.0 / R_RETURN_INNER;
-    conductance[6][7] = -1.0 / R_RETURN_INNER;
+    conductance[6][6] = 1.0 / r_return_inner;
+    conductance[6][7] = -1.0 / r_return_inner;
 
     // first section: C_outer v_filter' = (v_return - v_filter) / R_inner - v_filter / R_outer
-    capacitance[7][7] = C_RETURN_OUTER;
-    conductance[7][7] = 1.0 / R_RETURN_INNER + 1.0 / R_RETURN_OUTER;
-    conductance[7][6] = -1.0 / R_RETURN_INNER;
+    capacitance[7][7] = c_return_outer;
+    conductance[7][7] = 1.0 / r_return_inner + 1.0 / r_return_outer;
+    conductance[7][6] = -1.0 / r_return_inner;
 
     // input node: (C_pad + Cin) v_in' = i_bond - gm2(s) v_in - (gm1 + s Cgs1)(1 + A) v_in
     // with A v_in = loop_gain w, and gm2 rising from gm2_low to gm2_high above M2's lag pole

@@ -118,11 +118,15 @@ module habfcg_model_tb;
     dut.noise_rising = 1.9e-41;
     dut.seed = 1;
     dut.step = 2e-12;
+    dut.r_return_outer = 300.0;
+    dut.c_return_outer = 1e-12;
+    dut.r_return_inner = 700.0;
+    dut.c_return_inner = 3e-12;
     checked = 1'b0;
     // the diode's shunt takes its share against the loop through the return filter and in
     reference = dut.buffer_gain * dut.gm1_drain * (1.0 + dut.loop_gain)
                 / (dut.gm2_low + dut.gm1 * (1.0 + dut.loop_gain)) / dut.gm5
-                / (1.0 + dut.G_SHUNT * (dut.R_CONTACT + dut.R_BOND + dut.R_RETURN_OUTER + dut.R_RETURN_INNER
+                / (1.0 + dut.G_SHUNT * (dut.R_CONTACT + dut.R_BOND + dut.r_return_outer + dut.r_return_inner
                                         + 1.0 / (dut.gm2_low + dut.gm1 * (1.0 + dut.loop_gain))));
     for (index = 0; index < 8; index++) begin
       dut.noise_on = 0;

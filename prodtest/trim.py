@@ -16,10 +16,10 @@ from . import measure, spice
 # then sets where the codes fall. Mismatch spreads the kept code with a sigma of about 0.9
 # code at the ss test conditions, so a nominal ss part must sit about 0.8 of the way from
 # code 3 to code 4 for the 3 sigma range to stay within 0.5 to 6.5. The nearest code's path
-# reading then lies at least 0.34 point from PATH_TARGET at tt, ss and ff. Trim bench on the
-# extracted core with xrf at 6.5 um, working tree of 2026-12-22.
+# reading then lies at least 0.43 point from PATH_TARGET at tt, ss and ff. Trim bench on the
+# extracted core with xrf at 6.6 um, working tree of 2026-12-22.
 TARGET = 0.081
-PATH_TARGET = 0.0786
+PATH_TARGET = 0.0787
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8

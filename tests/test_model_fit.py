@@ -171,3 +171,27 @@ def test_output_noise_with_a_gap_fails():
     density[3] = np.nan
     with pytest.raises(FitError):
         fit.output_noise(frequency, density, np.ones(100))
+
+
+def ladder(frequency, outer, outer_capacitor, inner, inner_capacitor):
+    s = 2j * math.pi * np.asarray(frequency)
+    return 1 / (s * inner_capacitor + 1 / (inner + 1 / (s * outer_capacitor + 1 / outer)))
+
+
+def test_return_scales_give_back_a_scaled_filter():
+    frequency = np.logspace(6, np.log10(30e9), 200)
+    impedance = ladder(frequency, 345.0, 0.9e-12, 805.0, 2.7e-12)
+    resistance, capacitance = fit.return_scales(frequency, impedance, 1000.0, 3e-12)
+    assert resistance == pytest.approx(1.15, rel=2e-3)
+    assert capacitance == pytest.approx(0.9, rel=2e-3)
+
+
+def test_return_scales_of_a_sweep_that_stops_early_fail():
+    frequency = np.logspace(6, 8, 50)
+    with pytest.raises(fit.FitError):
+        fit.return_scales(frequency, ladder(frequency, 300.0, 1e-12, 700.0, 3e-12), 1000.0, 3e-12)
+
+
+def test_return_scales_of_unequal_arrays_fail():
+    with pytest.raises(fit.FitError):
+        fit.return_scales([1e6, 1e9, 1e10], [1000, 10 - 50j], 1000.0, 3e-12)

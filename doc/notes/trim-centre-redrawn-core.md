@@ -10,7 +10,7 @@ codes 3 and 4 at tt.
 | 2.1 um | 9.2 % | 2.35 / 4.18 % | 6 | | |
 | 7.8 um | 8.1 % | 7.27 / 9.76 % | 3 (4 at ff) | 0.07 to 5.33 | 1.22 to 5.11 |
 | 6.5 um | 8.1 % | 6.08 / 8.49 % | 3 (4 at ff) | 1.05 to 5.55 | 1.96 to 5.97 |
-| 6.6 um | 8.1 % | 6.17 / 8.58 % | 3 (4 at ff) | 1.36 to 5.64 | 1.36 to 6.04 |
+| 6.6 um | 8.1 % | 6.17 / 8.58 % | 3 (4 at ff) | 1.36 to 5.37 | 1.76 to 6.04 |
 
 The target itself fell from 9.2 to 8.1 %, because the peaking budget with the tester's noise
 allows at most 9.2 % at ff_cold (target_limit_noisy_pct), where 9.2 % gave 1.25 dB.

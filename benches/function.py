@@ -86,7 +86,7 @@ def power_up_deck(header, netlist, folder, code, bits):
 def main():
     header, netlist, folder = spice.signoff_files()
 
-    code, ok, _ = trim.production_trim(header, netlist, ROOT, folder)
+    code, ok, _ = trim.lean_trim(header, netlist, ROOT, folder)
     print(f"trim_code = {code}")
     print(f"trim_ok = {int(ok)}")
 

@@ -210,7 +210,7 @@ def main():
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
 
-    transistor_code, _, _ = trim.production_trim(header, netlist, ROOT, folder)
+    transistor_code, _, _ = trim.lean_trim(header, netlist, ROOT, folder)
 
     deck = folder / "model_blocks.sp"
     deck.write_text(blocks_deck(header, netlist, folder, transistor_code))

@@ -27,8 +27,9 @@ TEST_TEMP = 27
 
 STEP_TIME = 0.5e-9
 STEP_STOP = 5e-9
-# 2 ps moves the readings by under 0.005 point from 1 ps and halves the steps' time
-MAX_STEP = 2e-12
+# 4 ps reads at most 0.011 point above 1 ps at codes 3 and 4 (tt, ss_hot and ff_cold, at
+# out and through the path), a two-hundredth of a code step, in 30 % of the time
+MAX_STEP = 4e-12
 SETTLE_WINDOW = 1e-9
 STEP_OPTIONS = ".options reltol=1e-4 abstol=1e-12 vntol=1e-7"
 STEP_LOW_UA = 0
@@ -222,6 +223,14 @@ def session_trim(session, folder, reading=THROUGH_PATH, setup=(), reader=noisele
 
     code, ok = pick(tester, reading.target)
     return code, ok, overshoots
+
+
+def lean_trim(header, netlist, root, folder, reading=THROUGH_PATH):
+    """The rule in a session of its own, stepping only as far as it asks. Returns (code, ok, overshoots)."""
+    deck = folder / "trim_lean_steps.sp"
+    deck.write_text("\n".join([*step_circuit(header, netlist, root, "production trim steps", reading.ten), ".end"]) + "\n")
+    with spice.Session(deck) as session:
+        return session_trim(session, folder, reading)
 
 
 def production_trim(header, netlist, root, folder, readings=(THROUGH_PATH,), noise=False):

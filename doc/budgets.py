@@ -207,8 +207,9 @@ def document(runs, commit):
         f"on the schematic and the extracted core, at commit {commit}. Do not edit. -->",
         "# Gain and noise budgets",
         "",
-        "The budgets split the transimpedance and the input-referred noise of habfcg at the kept trim code "
-        f"(code {KEPT_CODE}, which production trim keeps at every corner) among the stages and devices of the "
+        "The budgets split the transimpedance and the input-referred noise of habfcg at code "
+        f"{KEPT_CODE}, the code that production trim keeps at tt and ss (ff parts keep code 4), among the stages "
+        "and devices of the "
         "front end, with the bench photodiode and the 150 fF load of the limiting amplifier.",
         "",
         "## Gain at 10 MHz",

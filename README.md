@@ -11,16 +11,17 @@ whose code is set at pins by a production-test procedure that reads the step ove
 through an on-chip test path to the pad tout. doc/datasheet.md is the datasheet.
 
 ```
-          vdd              vdd                      vdd
-           |                |  gate: R3 to vdd       |  gate: trim_array to vdd (trim2..0)
-           R2               M6 (lvt)                 M5 (lvt, own p-well)
+          vdd              vdd                      vtrim (filtered off vdd in bias)
+           |                |  gate: R3 to vdd       |  gate: trim_array to vtrim (trim2..0)
+           R2               M6 (lvt)                 M5 (lvt, own p-well), drain on vdd
            |                |                        |
  in --+-- M2 --- x --- M3 --- y == yc -- Cy -- yg     o -- Cb -- follower (lvt) -- out -- 150 fF
-      |  (gate vcg)                          |        |          (gate from a replica)
+      |  (gate vcg)                          |        |          (gate from a replica, drain under a native cascode)
       |                                      +-- M1: gate yg, source in, drain o
       M4 sink (gate from x through an RC filter)
       |
-     vss          bias: beta multiplier with start-up, sources icore (tia_core) and ibuf (buffer)
+     vss          bias: beta multiplier with start-up, sources icore (tia_core) and ibuf (buffer),
+                  and the quiet rails vtrim (M5's gate string) and vpd (the photodiode's return)
 
           out -- switch (ten) -- pfet pre-driver -- lvt follower -- tout (test pad), test_buffer
 ```
@@ -31,46 +32,54 @@ fed with the bias block's reference currents set M1's gate and the follower's ga
 sits near 0.33 V and out near 0.65 V at every corner. The sink M4 takes its gate from x
 through a 0.8 us RC filter. x then settles at the gate-source voltage of one sink finger,
 which is also the finger of M3, and the ten sink fingers average their mismatch (x moves by
-4.5 mV rms over the dc bench's 30 mismatch samples at tt). This slow loop crosses unity near
-0.31 MHz at tt (0.24 to 0.42 MHz over the corners, loop_sink bench), below Cy's coupling
+4.9 mV rms over the dc bench's 30 mismatch samples at tt). This slow loop crosses unity near
+0.31 MHz at tt (0.23 to 0.42 MHz over the corners, loop_sink bench), below Cy's coupling
 corner, so the transimpedance is flat from about 0.4 MHz up. These figures come from the CI
-run of commit 8148de3.
+run of commit 43429dc.
+
+The photodiode returns through its own pin vpd, which bias feeds from vdd through two RC
+sections to vss (300 Ω and 1 pF, then 700 Ω and 3 pF, a 51 MHz corner), so that the supply
+does not reach in through the photodiode's 200 fF. vpd sits about 25 mV below vdd. M5's gate string hangs from vtrim, 186 kΩ and 2 pF off
+vdd. The string carries no DC current, so the filter costs no headroom.
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit c5e57f7
-(2026-12-22), in which `signoff run signoff/tia_core.toml` and `signoff run
-signoff/habfcg.toml` both ended in SIGNOFF PASS. Only SIGNOFF PASS is signed off, so every
-row below stands signed off. In every bench tia_core is simulated from its extracted layout
-(capacitance only, with M5's well junction added at o), while bias, buffer and test_buffer
-are simulated from their schematics. signoff's table calls such a run "on the schematic"
-because three of the four blocks have no layout. The Source column says which block
-carries the figure. Rows marked stretch gate nothing.
+Every figure below was made by `bash .ci/run` on a clean clone of commit 43429dc
+(2026-12-22) with an empty HOME. `signoff run signoff/tia_core.toml` ended in SIGNOFF PASS,
+and `signoff run signoff/habfcg.toml` in SIGNOFF OPEN with 35 of 36 rows met and both
+faults caught. The one open row is the project's supply-rejection row, which stands in
+signoff/pending (see "Supply" below). Only SIGNOFF PASS is signed off, so habfcg is not
+signed off while that row is open. In every bench tia_core is simulated from its extracted
+layout (capacitance only, with the part of M5's well junction that Magic misses added at o),
+while bias, buffer and test_buffer are simulated from their schematics. signoff's table
+calls such a run "on the schematic" because three of the four blocks have no layout. The
+Source column says which block carries the figure. Rows marked stretch gate nothing.
 
 | Row | Limit | tt | Worst of five corners | Source |
 |---|---|---|---|---|
-| transimpedance at 10 MHz, every code | ≥ 52 dBΩ | 58.6 dBΩ | 56.4 dBΩ (ff_cold) | extracted core |
-| bandwidth after trim | ≥ 1.2 GHz | 2.82 GHz | 2.09 GHz (ss_hot) | extracted core |
-| bandwidth after trim (stretch) | ≥ 1.6 GHz | 2.82 GHz | 2.09 GHz (ss_hot) | extracted core |
-| peaking after trim | ≤ 1.5 dB | 0.42 dB | 0.69 dB (ff_cold) | extracted core |
-| peaking at the untrimmed code 4 (reported) | none | 0.66 dB | 1.03 dB (ff_cold) | extracted core |
-| input-referred noise, 1 MHz to 1.2 GHz, after trim | ≤ 1.0 µA | 0.592 µA | 0.678 µA (ff_hot) | extracted core |
-| output DC level, every code | 0.3 to 1.1 V | 0.656 V | 0.639 to 0.688 V | schematic buffer |
-| output level, lowest and highest over codes, 3σ of 30 samples | 0.3 to 1.1 V | 0.636 to 0.677 V | 0.620 to 0.711 V | schematic buffer |
-| power | ≤ 10 mW (tt) | 4.10 mW | | extracted core, schematic bias, buffer and test path |
-| eye opening, whole circuit from power-up (typical) | ≥ 85 % | 97.9 % | | whole circuit |
-| eye opening, whole circuit from power-up | ≥ 85 % | 97.9 % | 97.1 % (ff_cold) | whole circuit |
-| phase margin of the FCG loop, every code | ≥ 45° | 80.6° | 79.9° (ff_hot) | extracted core |
+| transimpedance at 10 MHz, every code | ≥ 52 dBΩ | 59.1 dBΩ | 56.8 dBΩ (ff_cold) | extracted core |
+| bandwidth after trim | ≥ 1.2 GHz | 2.46 GHz | 1.87 GHz (ss_hot) | extracted core |
+| bandwidth after trim (stretch) | ≥ 1.6 GHz | 2.46 GHz | 1.87 GHz (ss_hot) | extracted core |
+| peaking after trim | ≤ 1.5 dB | 0.24 dB | 0.79 dB (ff_cold) | extracted core |
+| peaking at the untrimmed code 4 (reported) | none | 0.53 dB | 0.79 dB (ff_cold) | extracted core |
+| input-referred noise, 1 MHz to 1.2 GHz, after trim | ≤ 1.0 µA | 0.622 µA | 0.722 µA (ff_hot) | extracted core |
+| output DC level, every code | 0.3 to 1.1 V | 0.655 V | 0.638 to 0.688 V | schematic buffer |
+| output level, lowest and highest over codes, 3σ of 30 samples | 0.3 to 1.1 V | 0.634 to 0.678 V | 0.618 to 0.711 V | schematic buffer |
+| power | ≤ 10 mW (tt) | 4.13 mW | | extracted core, schematic bias, buffer and test path |
+| eye opening, whole circuit from power-up (typical) | ≥ 85 % | 97.3 % | | whole circuit |
+| eye opening, whole circuit from power-up | ≥ 85 % | 97.3 % | 96.3 % (ff_cold) | whole circuit |
+| phase margin of the FCG loop, every code | ≥ 45° | 82.0° | 82.0° (tt) | extracted core |
 | start-up, 10 ns and 100 µs ramps | ≤ 5 µs | 0.14 µs | 0.35 µs (ss_cold, 10 ns) | schematic bias |
-| model bandwidth against the transistors, every code | ≤ 10 % | 4.9 % | 5.9 % (ss_hot) | model |
-| model eye opening (stretch) | ≥ 60 % | 74.5 % | 68.8 % (ff_hot) | model |
+| model bandwidth against the transistors, every code | ≤ 10 % | 4.9 % | 6.1 % (ss_hot) | model |
+| model eye opening (stretch) | ≥ 60 % | 72.8 % | 65.3 % (ff_hot) | model |
+| gain from vdd to out, 1 MHz to 1.2 GHz, every code (project row, open) | ≤ −12 dB | −12.05 dB | −10.32 dB (ff_hot) | extracted core |
 
 The project's own rows, the mismatch runs and the test path's rows are in the datasheet's
-results table. Production trim keeps code 3 at every corner, through the test path as at out.
-At tt the DC levels are in = 0.33 V, x − in = 0.61 V and o − in = 0.69 V. The plots below
-come from `make plots` (doc/plots.py draws the first four from the tt runs of the trim and
-function benches and from the noise budget's runs, on commit c5e57f7, and layout/plot.py
-draws the layout).
+results table. Production trim keeps code 3 at tt and at both ss corners and code 4 at both
+ff corners, through the test path as at out. At tt the DC levels are in = 0.33 V,
+x − in = 0.61 V and o − in = 0.67 V. The plots below come from `make plots` on commit
+43429dc (doc/plots.py draws the first four from the tt runs of the trim and function
+benches and from the noise budget's runs, and layout/plot.py draws the layout).
 
 ![Transimpedance at every code, tt](doc/transimpedance_tt.png)
 ![Steps at every code, tt](doc/steps_tt.png)
@@ -80,34 +89,64 @@ draws the layout).
 
 habfcg holds no logic (the trim code and ten are set at pins by the tester), so it has no logic testbench or flow.
 
+### Supply
+
+The supply bench (benches/supply.spice) puts AC on vdd with the photocurrent held at 10 µA
+and prints the largest gain from vdd to out between 1 MHz and 1.2 GHz at every code. vpd has
+its own 1 nH bond wire and 60 fF pad in this bench. The project row asks for −12 dB or less
+at every corner, and it is not met. In the CI run of commit 43429dc:
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst over the codes (code 7) | −12.05 dB | −13.49 dB | −13.33 dB | −11.40 dB | −10.32 dB |
+| at the kept code | −12.53 dB (3) | −13.61 dB (3) | −13.45 dB (3) | −12.55 dB (4) | −11.35 dB (4) |
+
+Before the quiet rails the output followed the supply with a gain near 1 (+4.4 dB at ff_hot
+near 1 GHz). What is left is mostly the core's own R2, R3 and M6 group, which alone gives
+−7.2 dB at ff_hot, and R2 carries 0.4 to 0.55 mA and cannot be filtered. Four recorded
+attempts (doc/notes/supply-paths.md) did not reach −12 dB single-ended, so the row stays in
+signoff/pending with its best figure until the limiting amplifier's reference output is
+built. The datasheet gives the supply noise that the noise row allows.
+
 ### Crossings
 
 `make crossings` runs the dc, startup, trim, slow-loop and observation benches at the five
 crossings of the specification's ranges that the locked corners leave out (ss at −40 °C with
 low R and C, ff at 85 °C with high R and C, ff at 85 °C and 1.62 V, ss at −40 °C and 1.98 V,
 ff at −40 °C and 1.62 V with high R and C), from crossings/habfcg_crossings.toml, outside CI.
-On commit c5e57f7 every row was met at every crossing, and none came within 0.2 dB of a
-limit. The highest peaking after trim was 0.63 dB, at ss, −40 °C and 1.98 V, and the code
-through the test path equalled the code at out at every crossing. doc/notes/crossings.md
-holds the table.
+The table in doc/notes/crossings.md was made on commit c5e57f7, before the quiet rails, the
+redrawn M5 and the trim's new centre, and it has not been run again since. On that commit
+every row was met at every crossing.
 
 ### CPU time
 
-Three CI runs of the same circuits and benches on clean clones (the commits between them
-change comments, docs, plots and one refactor of the trim helpers; the last two runs printed
-the same figures) took 57.1 CPU minutes (commit c5e57f7), 61.3 (2b44b7e) and 65.2 (46d5ce0;
-63.7 user and 1.5 system), and 9.7, 10.6 and 11.1 minutes on 8 cores. The specification's
-aim of 30 minutes is met; the plan's budget of 60 CPU minutes was met in the first run only.
-No cause of the spread was isolated. A bench runs slower on a fully loaded machine: the
-model bench took 75 CPU seconds at tt run alone on commit 2b44b7e, and about 84 s a corner
-in 46d5ce0's CI run. Each run uses one thread, so the times of its run folder give its CPU
-time; summed over 46d5ce0's run, the lean trim bench took 18 minutes (60 mismatch runs of
-about 18 s), the dc bench 7.5 (155 runs), the model bench 7.0 and again 6.9 for its fault,
-the trim bench 5.9, the function bench 5.2, the ac bench 5.2 (155 runs), the observation
-bench 3.7, the noise bench 1.6 and the rest under 2. Of the model bench's 75 s at tt, 23 s
-are the eight step transients on the transistors that give the code it is compared with, 22
-s the block runs that give its parameters, 17 s its 64 averaged noisy steps at eight codes
-and 11 s its eye.
+The CI run of commit 43429dc took 38.6 CPU minutes (37.2 user and 1.4 system) and 6.3
+minutes on 8 cores. Each ngspice run uses one thread, so the times of its run folder give
+its CPU time. Summed over that run:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| dc | 155 | 7.0 |
+| trim_lean | 60 | 6.6 |
+| ac | 155 | 4.8 |
+| model | 5, and 5 for its fault | 3.9 and 3.2 |
+| function | 5 | 3.4 |
+| trim_trials | 3 | 1.7 |
+| trim | 5 | 1.6 |
+| noise | 150 | 1.4 |
+| startup | 10, and 10 for its fault | 1.1 and 1.0 |
+| observation | 3 | 1.1 |
+| the other ten benches | | 1.0 |
+
+The step transients of production trim dominate the trim, lean trim, trials, observation,
+model and function benches. They run at a 4 ps maximum step, which reads at most 0.011 point
+above a 1 ps step at codes 3 and 4 at tt, ss_hot and ff_cold and takes 30 % of its time, and
+the function and model benches step only as far as the trim rule asks. Run alone on this
+machine before and after that change (commits 8ccede3 and 43429dc), one lean trim run at
+ff_cold fell from 12.4 to 8.4 s, the trim bench at tt from 30 to 21 s, the function bench
+from 45 to 37 s and the model bench from 52 to 45 s, with the same codes and after-trim
+figures. The review of commit 8ccede3 recorded 93 CPU minutes and 15.1 minutes for its CI
+run, which was not repeated on this machine, so the two totals are not compared here.
 
 ## Use
 
@@ -115,12 +154,18 @@ and 11 s its eye.
 |---|---|
 | `make check` | the test command that CI runs: unit tests, the layout, the open items, then `signoff run` on signoff/tia_core.toml and signoff/habfcg.toml |
 | `make layout` | draws build/gds/tia_core.gds with layout/tia_core.py |
-| `make sim` | the whole circuit at tt from power-up: production trim, then a PRBS7 eye; prints the kept code, the output level and the eye opening |
+| `make sim` | the whole circuit at tt from power-up: production trim, then a PRBS7 eye; prints the kept code, the output level and the eye opening; draws the core first when its GDS is missing |
 | `make crossings` | the crossing runs, written to doc/notes/crossings.md |
 | `make budgets` | the datasheet's gain and noise budgets, written to doc/budgets.md by doc/budgets.py |
 | `make plots` | the README's and the datasheet's plots; needs matplotlib |
 
 `bash .ci/run` installs what the checks use and runs `make check`.
+
+`make sim` is the first command to try. On a fresh clone of commit a626737 with an empty
+HOME it drew the core and ran the function bench in 46 s, keeping code 3 with a 97.3 % eye.
+`make check` needs pytest and `make plots` matplotlib. `.ci/run` puts the first in a virtual
+environment under build/venv, and `build/venv/bin/pip install matplotlib` adds the second
+there (run it as `make plots PYTHON=build/venv/bin/python`).
 
 ## Tools
 
@@ -158,26 +203,39 @@ script wires them with explicit paths. Matched groups sit in rows with their rep
 middle and dummies at the ends, M5 has its own deep n-well beside M1's drains, the trim units
 are drawn alike side by side, and the long filter and bias resistors are straight segments
 in series, and in runs on a track across each of the three device rows. The cell is
-113.8 × 105.4 µm (11,994 µm², layout of commit d75aa09). signoff/tia_core.toml checks it with
+115.9 × 105.4 µm (12,211 µm², layout of commit 43429dc). signoff/tia_core.toml checks it with
 both DRC decks, matches it against circuits/tia_core.spice, extracts its capacitance and
 holds one row on the core alone.
 
-Magic extracts M5's p-well to deep n-well junction at a third of the kit's pw2dn figure, so
-the junction is added at o in circuits/habfcg.spice, outside the drawn cell, at 14.2 fF for
-the drawn well of 24.58 µm² and 23.42 µm of edge. It is a capacitor scaled by the kit's
-process factor for that junction, because the kit's element stalls transients (see the note
-on the well junction's series resistance). The follower's well at out is added the same way
-in the buffer. The wiring beyond the devices' own capacitance was measured once, outside CI,
-by extracting the layout of commit d75aa09 with and without its wires (see the note on the
-wiring capacitance):
+The kit's MOS models carry no gate resistance and the extraction is capacitance only, so a
+wide gate contacted at one end hides resistance that no run sees. M5 is therefore five
+1.4 µm fingers and M6 four 1 µm fingers, each gate strapped at both ends (M5 through two
+licons at each end). By the note on the hidden gate resistance, M5 hides 11.6 Ω at tt and
+16.3 Ω at high resistors in series with the trim string, under a tenth of a code step, and
+M6 32 to 43 Ω beside R3's 1 kΩ.
 
-| Net | Wiring | Budget |
-|---|---|---|
-| o | 7.3 fF | 10 fF |
-| yg | 3.2 fF | 15 fF |
-| x | 7.6 fF | 10 fF |
-| y | 5.3 fF | 10 fF |
-| in | 10.5 fF | 15 fF |
+Magic extracts M5's p-well to deep n-well junction at about a third of the kit's pw2dn
+figure (3.57 fF of 12.65 fF at tt for the drawn 23.18 µm² and 19.96 µm of edge), so
+circuits/habfcg.spice adds only the difference at o, outside the drawn cell. It is a
+capacitor scaled by the kit's process factor for that junction, because the kit's element
+stalls transients (see the notes on the well junction). The follower's well at out is not
+drawn yet and is added whole in the buffer. The wiring beyond the devices' own capacitance
+was measured outside CI, by extracting the layout with and without its wires (see the note
+on the wiring capacitance). o was measured again on the redrawn M5 (see the note on the well
+junction counted twice). The other nets were measured on commit d75aa09, before M5 and M6
+were redrawn, and not since:
+
+| Net | Wiring | Budget | Layout |
+|---|---|---|---|
+| o | 7.3 fF | 10 fF | redrawn M5 |
+| yg | 3.2 fF | 15 fF | d75aa09 |
+| x | 7.6 fF | 10 fF | d75aa09 |
+| y | 5.3 fF | 10 fF | d75aa09 |
+| in | 10.5 fF | 15 fF | d75aa09 |
+
+The top level will add up to 10 fF of wiring at o once the whole IP is drawn. Until then
+that wire stands at o in circuits/habfcg.spice as a marked 10 fF estimate, and the trim is
+centred with it in place.
 
 ## Planted faults
 
@@ -193,39 +251,61 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 code = 4·trim2 + 2·trim1 + trim0, and code 4 is the untrimmed code. A high pin opens its
 PMOS switch and adds its segment, so the gate resistance of M5 rises with the code. A fixed
-segment (xrf, 2.1 µm of res_high_po_2p85) at M5's gate end sets where the range sits.
+segment (xrf, 6.6 µm of res_high_po_2p85) at M5's gate end sets where the range sits.
 
 The trim runs at test conditions, that is the corner's process and passives at 1.8 V and
 27 °C, because a part keeps the code it got on the tester. A photocurrent step from 0 to
-20 µA (50 ps edge, 1 ps maximum step, fixed tolerances) is applied at codes 0, 1, 2 and up,
-the overshoot (peak − final)/(final − initial) is read at the tester through the test path,
-and the last code whose overshoot is at most the target is kept. The scan stops at the first
-code above the target. trim_ok reads 0 when code 0 is already above the target (code 0 is
-kept), and when code 7 is kept with its overshoot more than its own step (from code 6) under
-the target, since the range has then run out. Every after-trim figure is taken at out in
-mission mode (ten low), at the corner's own supply and temperature, with the kept code. The
-rule lives in prodtest/trim.py and every after-trim bench calls it unchanged. The lean trim
-bench of the mismatch rows (benches/trim_lean.py) keeps one ngspice session open and steps
-only as far as the rule asks.
+20 µA is applied at codes 0, 1, 2 and up, the overshoot (peak − final)/(final − initial)
+is read at the tester through the test path, and the last code whose overshoot is at most
+the target is kept. The scan stops at the first code above the target. trim_ok reads 0 when
+code 0 is already above the target (code 0 is kept), and when code 7 is kept with its
+overshoot more than its own step (from code 6) under the target, since the range has then
+run out. Every after-trim figure is taken at out in mission mode (ten low), at the corner's
+own supply and temperature, with the kept code. The rule lives in prodtest/trim.py and every
+after-trim bench calls it unchanged. The lean trim bench of the mismatch rows
+(benches/trim_lean.py) keeps one ngspice session open and steps only as far as the rule
+asks.
 
-The rule has two targets. The one at out (9.2 %) is the reference that the path must agree
-with, and the model's trim uses it. The one through the path (8.65 %) is the path's reading,
-at tt with a 1.0 pF tester, of a part whose overshoot at out is exactly 9.2 %. Between codes
-3 and 4 the path reads 7.23 to 8.27 % and 9.09 to 10.50 % over tt, ss, ff and both
-crossings of passives against transistors, with testers of 0.7 to 1.3 pF (observation bench
-on the circuit of commit 9ef4418), so 8.65 % leaves at least 0.38 of a point either way. At out it lies 0.85 of a point above code 3 at tt and
-1.7 below code 4. The observation bench checks at tt, ss and ff that the code through the
-path equals the code at out with each tester.
+The tester is part of the procedure, and its figures are stated once, in prodtest/trim.py:
+
+| Constant | Value |
+|---|---|
+| target through the path (PATH_TARGET) | 7.87 % |
+| target at out (TARGET), the reference for the path and the model's target | 8.1 % |
+| step | 0 to 20 µA, a linear ramp of 50 ± 15 ps from 0 to 100 % |
+| record | 5 ns, step at 0.5 ns, final level over the last 1 ns |
+| steps averaged at each code | 4096 |
+| tester noise at its 50 Ω input | 0.3 mV rms, white to 8 GHz |
+| step spacing | 20 µs or more, so that each step starts settled |
+| wait after ten rises | 400 µs for a 100 nF DC block |
+
+At most eight codes of 4096 steps at 20 µs take 0.66 s a part. The peak is read from a
+quartic fitted to the averaged record over 80 ps either side of its highest point, which
+noise does not bias (prodtest/measure.py). The circuit's own noise at the tester is about
+0.22 mV rms, so after averaging the reading of a code has a standard deviation of 0.13 to
+0.15 point, where a code moves the reading by about 2 points.
+
+The path target is the path's reading, at tt with a 1.0 pF tester, of a part whose
+overshoot at out is exactly 8.1 % (path_target_pct of the trim bench, 7.85 to 7.87 % over
+the corners). In the CI run of commit 43429dc the kept code reads at most 7.40 % through
+the path and the next code at least 8.23 % at tt, ss_cold and ff_cold with testers of 0.7
+to 1.3 pF, so the code through the path equals the code at out with every tester. At tt
+code 3 reads 6.18 % at out and code 4 8.59 %.
 
 Under mismatch the trimmed parts spread evenly over the one code step below the peaking of a
 part trimmed exactly to the target, so their mean plus 3σ is that peaking plus 0.37 of the
-step's peaking. The target must keep this at or below 1.2 dB at every corner, and the trim
-bench prints the highest target that does (target_limit_pct). In the CI run of c5e57f7 it is
-14.0 % at tt, 14.7 % at ss_cold, 15.5 % at ss_hot, 11.4 % at ff_cold and 14.5 % at ff_hot,
-all above 9.2 %. At 3σ of 30 samples the kept code stays within 0.92 to 5.68 and the peaking
-after trim under 0.85 dB. The sink loop droops the step by about 1 % within the 5 ns window
-and the target includes it, so a tester must space its steps by 20 µs or more so that each
-starts settled.
+step's peaking. With three standard deviations of the reading's noise on top, that must stay
+at or below 1.2 dB at every corner. The trim bench prints the sum (peaking_budget_db) and the
+highest target that keeps it (target_limit_noisy_pct). In the CI run of commit 43429dc the sum
+is 0.63 dB at tt, 0.48 and 0.35 dB at ss_cold and ss_hot, and 1.02 and 0.66 dB at ff_cold
+and ff_hot, and the highest target is 9.2 % at ff_cold and 11.9 % or more elsewhere. The
+lean trim bench trims each of 30 mismatch samples at ss_hot and ff_cold through the tester's
+noise at an edge drawn within its tolerance. At 3σ the kept code stays within 1.36 to 6.04,
+the peaking under 1.04 dB and the bandwidth above 1.72 GHz. The trials bench runs the
+procedure 1000 times at each end of the edge's tolerance and at its middle, at tt, ss_cold
+and ff_cold. No trial keeps a code two or more from the noiseless procedure's, and at most
+0.7 % keep a neighbour (ff_cold, 35 ps edge). The sink loop droops the step by about 1 %
+within the 5 ns window and the target includes it.
 
 ## Test path
 
@@ -233,9 +313,9 @@ test_buffer carries out to the pad tout while ten is high. An nmos switch (8 µm
 to a 30 µm pfet follower with a 570 Ω load, which lifts the level by its gate-source voltage,
 and a 150 µm lvt follower with a 570 Ω sink drives the pad. Every current runs through a
 switch on ten, so in mission mode the path draws only leakage (5 nA at ff_hot), hangs 4.1
-to 4.8 fF on out and leaves out's level where it was. In test mode it draws 3.3 mW at tt
-(7.4 mW for the IP), reads the step at about a quarter of its size at the tester's 50 Ω,
-and lowers out's own overshoot by at most 0.10 of a point at the corners.
+to 4.8 fF on out and leaves out's level where it was. In test mode the IP draws 7.44 mW at
+tt, the path reads the step at about a quarter of its size at the tester's 50 Ω, and out's
+own overshoot moves by at most 0.15 point at test conditions.
 
 A tester's DC block charges to tout's mission-mode level (about 1.7 V) while ten is low,
 and only the path's sink pulls it down once ten rises. The first step must therefore wait
@@ -245,29 +325,33 @@ test_entry_wait).
 ## Model
 
 model/habfcg_model.sv is a real-number SystemVerilog model (Icarus Verilog) of the front end
-with its bench photodiode. It integrates the photodiode, bond wire and input node with
-Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries the x and y poles,
-then M5's stage with the corrected impedance (1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL)
-and its gate resistance per code, the buffer pole and the output level. Input-referred noise
-comes from seeded random numbers shaped like the transistors' .noise density (white plus a
-part rising with f²) over the model's whole bandwidth. The model bench (benches/model.py)
-runs block benches on the transistors at the corner, with the loop opened at y and yc,
-fits the parameters (model/fit.py), runs the model and compares its noiseless bandwidth with
-the transistors' at all eight codes. Its own production trim reads 64 averaged noisy steps
-with the rule of prodtest/trim.py and the target at out. model/habfcg_model_tb.sv checks the
-model against a known pole, a known zero and pole pair and the DC level at every code, and
-fails on any unknown or NaN output.
+with its bench photodiode and vpd's return filter. It integrates the photodiode, bond wire
+and input node with Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries
+the x and y poles, then M5's stage with the corrected impedance
+(1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and its gate resistance per code, the buffer
+pole and the output level. Input-referred noise comes from seeded random numbers shaped like
+the transistors' .noise density (white plus a part rising with f²) over the model's whole
+bandwidth. The model bench (benches/model.py) runs block benches on the transistors at the
+corner, with the loop opened at y and yc, fits the parameters (model/fit.py), runs the model
+and compares its noiseless bandwidth with the transistors' at all eight codes. Its own
+production trim reads the model's steps through prodtest's tester with 4096 averages and
+the model's own noise, with the rule of prodtest/trim.py and the target at out. The model
+has no test path, so the tester's own noise is left out there. model/habfcg_model_tb.sv
+checks the model against a known pole, a known zero and pole pair and the DC level at every
+code, and fails on any unknown or NaN output.
 
 ## Bench photodiode
 
 benches/photodiode.spice holds the bench's photodiode: a current source with 200 fF,
-10 µS and 20 Ω, returned to vdd, behind a 1 nH bond wire with a Q of 30 at 1.2 GHz
+10 µS and 20 Ω, returned to vpd, behind a 1 nH bond wire with a Q of 30 at 1.2 GHz
 (0.251 Ω) and a 60 fF pad. Its photocurrent is a drive voltage in microamperes (10 µA DC by
 default, replaced by a step or a PRBS). Note that the 10 µS shunt also carries about 15 µA
-of DC into in, since in sits about 1.5 V below vdd. The same file holds the limiting
-amplifier's 150 fF input and the tester's input at tout: a probe and pad of 1.0 pF (0.7 to
-1.3 pF in the observation bench), AC-coupled through 100 nF into 50 Ω. Every bench drives
-ten through 1 kΩ, low unless the bench is in test mode, like the trim pins.
+of DC into in, since in sits about 1.4 V below vpd. Every bench ties the photodiode's return straight to
+vpd, and only the supply bench adds vpd's own 1 nH bond wire and 60 fF pad. The same file
+holds the limiting amplifier's 150 fF input and the tester's input at tout: a probe and pad
+of 1.0 pF (0.7 to 1.3 pF in the observation bench), AC-coupled through 100 nF into 50 Ω.
+Every bench drives ten through 1 kΩ, low unless the bench is in test mode, like the trim
+pins.
 
 ## Layout of the repository
 

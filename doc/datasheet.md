@@ -2,20 +2,21 @@
 
 habfcg is the transimpedance front end of the optical receiver of a 1.25 Gb/s link, in
 SKY130 at 1.8 V. It takes the current of a 200 fF photodiode, bonded through 1 nH onto a
-60 fF pad, and drives the limiting amplifier's 150 fF input with about 58 dBΩ over 2 to
-4 GHz. The core is a feedforward common-gate TIA after "Feedforward common-gate
+60 fF pad, and drives the limiting amplifier's 150 fF input with 57 to 61 dBΩ and 1.9 to
+3.4 GHz of bandwidth after trim. The core is a feedforward common-gate TIA after "Feedforward common-gate
 transimpedance amplifier circuit based on a CMOS active inductor in parallel" (Infrared and
 Laser Engineering, 2022, Sections 1 and 2). Its two common-source stages are loaded by lvt
 NMOS active inductors, and the gate resistor of the output inductor (M5) is a 3-bit
 res_high_po array whose code is set at pins after production trim. A beta multiplier with
 start-up biases the core, an lvt source follower drives the output, and a test path carries
-the output to a test pad while a tester trims the part.
+the output to a test pad while a tester trims the part. The photodiode returns through its
+own pin, vpd, which the IP filters off the supply.
 
 ## Block diagram
 
 ```
              vdd                  vdd                   vdd
-              |                    |  R3                  |  trim_array (trim2..0)
+              |                    |  R3 to vdd           |  gate: trim_array (trim2..0) to vtrim
               R2                   M6                     M5
               |                    |                      |
  in ---+---- M2 ---- x ---- M3 ---- y ---- Cy ---- yg     o ---- Cb ---- follower ---- out
@@ -23,7 +24,8 @@ the output to a test pad while a tester trims the part.
        |                                      +-- M1: gate yg, source in, drain o
        M4 sink (gate from x, filtered)
        |
-      vss        bias: beta multiplier with start-up, reference currents to the core and buffer
+      vss        bias: beta multiplier with start-up, reference currents to the core and buffer,
+                 vtrim (186 kΩ and 2 pF off vdd) and vpd (the photodiode's return, two RC sections off vdd)
 
        out ---- switch (ten) ---- pfet pre-driver ---- lvt follower ---- tout (test pad)
 ```
@@ -34,6 +36,12 @@ o. The active inductor M5 gives 1/gm5 (about 1.2 kΩ at tt) at low frequency, an
 resistance sets a zero that cancels the dominant pole at o. The trim code sets how far that
 zero sits below the pole, and with it the peaking. Every DC level is set from ground, so in
 sits near 0.33 V and out near 0.66 V at every corner.
+
+Two rails inside the IP keep the supply away from the signal. M5's gate string carries no DC
+current and hangs from vtrim, 186 kΩ and 2 pF off vdd. The photodiode returns through vpd,
+which bias feeds from vdd through 300 Ω and 1 pF, then 700 Ω and 3 pF, each capacitor to vss
+(a 51 MHz corner). vpd sits about 25 mV below vdd. The follower's drain sits under a native
+cascode whose gate is filtered off vdd.
 
 ## Pins
 
@@ -46,6 +54,7 @@ sits near 0.33 V and out near 0.66 V at every corner.
 | trim2, trim1, trim0 | input | trim code, code = 4·trim2 + 2·trim1 + trim0; a high pin adds its segment of M5's gate resistance; code 4 is the untrimmed code |
 | ten | input | test enable; high turns the test path on |
 | tout | output | test pad; carries out to a tester while ten is high; floats near 1.7 V while ten is low |
+| vpd | output | the photodiode's return (its cathode); filtered off vdd on chip, about 25 mV below vdd; the photodiode returns here and nowhere else |
 
 The trim pins and ten are CMOS levels (0 V or vdd), driven through 1 kΩ in every testbench.
 
@@ -55,7 +64,7 @@ The trim pins and ten are CMOS levels (0 V or vdd), driven through 1 kΩ in ever
 |---|---|
 | supply | 1.62 to 1.98 V, 1.8 V typical |
 | temperature | −40 to 85 °C |
-| photodiode | 200 fF, 10 µS, 20 Ω in series, returned to vdd |
+| photodiode | 200 fF, 10 µS, 20 Ω in series, returned to vpd |
 | bond wire and pad | 1 nH with a Q of 30 at 1.2 GHz (0.251 Ω), 60 fF pad |
 | photocurrent | 10 µA average; signals of 20 µA peak to peak |
 | load at out | 150 fF (limiting amplifier's input) |
@@ -64,13 +73,16 @@ The trim pins and ten are CMOS levels (0 V or vdd), driven through 1 kΩ in ever
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit c5e57f7, in which
-both sign-off configurations ended in SIGNOFF PASS. Only SIGNOFF PASS is signed off, so
-every row of this table stands signed off. Stretch rows are printed and gate nothing. The
-corners are tt (1.8 V, 27 °C), ss at 1.62 V with high R and C at −40 and 85 °C, and ff at
-1.98 V with low R and C at −40 and 85 °C. Min and Max are over the five corners, or over the
-3σ bounds of 30 fixed-seed mismatch samples where the row says so. After-trim figures are
-taken at the code that production trim keeps, which is code 3 at every corner.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 43429dc. There
+`signoff run signoff/tia_core.toml` ended in SIGNOFF PASS and `signoff run
+signoff/habfcg.toml` in SIGNOFF OPEN: 35 of 36 rows met, both faults caught, and the
+project's supply-rejection row missed (it stands in signoff/pending). Only SIGNOFF PASS is
+signed off, so habfcg is not signed off while that row is open. Stretch rows are printed
+and gate nothing. The corners are tt (1.8 V, 27 °C), ss at 1.62 V with high R and C at −40
+and 85 °C, and ff at 1.98 V with low R and C at −40 and 85 °C. Min and Max are over the five
+corners, or over the 3σ bounds of 30 fixed-seed mismatch samples where the row says so.
+After-trim figures are taken at the code that production trim keeps, code 3 at tt and at
+both ss corners and code 4 at both ff corners.
 
 The Source column names what carries the figure. "Extracted" means that tia_core is
 simulated from its extracted layout (capacitance only) with the bias, buffer and test path
@@ -79,44 +91,82 @@ from their schematics, "schematic" that the figure rests on a block that has no 
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| transimpedance at 10 MHz | every code | 56.4 dBΩ | 58.6 dBΩ | 60.3 dBΩ | ≥ 52 | extracted |
-| transimpedance at 10 MHz | lowest code, 3σ | 55.3 dBΩ | 57.7 dBΩ | 61.0 dBΩ | ≥ 52 | extracted |
-| −3 dB bandwidth | after trim | 2.09 GHz | 2.82 GHz | 3.82 GHz | ≥ 1.2 (stretch 1.6) | extracted |
-| −3 dB bandwidth | after trim, 3σ at ss_hot and ff_cold | 1.89 GHz | | 4.61 GHz | ≥ 1.2 | extracted |
-| peaking | after trim | 0.22 dB | 0.42 dB | 0.69 dB | ≤ 1.5 | extracted |
-| peaking | after trim, 3σ at ss_hot and ff_cold | 0.09 dB | | 0.85 dB | ≤ 1.5 | extracted |
-| peaking | untrimmed code 4 | 0.37 dB | 0.66 dB | 1.03 dB | reported | extracted |
-| input-referred noise, 1 MHz to 1.2 GHz | after trim | 0.506 µA | 0.592 µA | 0.678 µA | ≤ 1.0 | extracted |
-| input-referred noise, 1 MHz to 1.2 GHz | code 7, 3σ | 0.494 µA | | 0.701 µA | ≤ 1.0 | extracted |
-| output DC level | every code | 0.639 V | 0.656 V | 0.688 V | 0.3 to 1.1 | schematic buffer |
-| output DC level | every code, 3σ | 0.620 V | | 0.711 V | 0.3 to 1.1 | schematic buffer |
-| output DC level | test mode, code 4 | 0.639 V | 0.656 V | 0.688 V | 0.3 to 1.1 | schematic buffer |
-| x − in (M2's drain-source voltage) | 3σ | 0.494 V | | 0.729 V | ≥ 0.25 | extracted |
-| supply power | mission mode | | 4.10 mW | | ≤ 10 at tt | extracted and schematic |
-| supply power | test mode | | 7.41 mW | | ≤ 10 at tt | extracted and schematic |
-| eye opening, whole circuit from power-up | PRBS7, 20 µA, 1.25 Gb/s | 97.1 % | 97.9 % | 98.4 % | ≥ 85 | extracted |
-| drift of out before the eye record | 400 ns | 0 mV | 0.001 mV | 0.025 mV | ≤ 0.5 | extracted |
-| phase margin, FCG loop | every code | 79.9° | 80.6° | 90.2° | ≥ 45 | extracted |
-| phase margin, sink loop | | 86.9° | 87.9° | 90.1° | ≥ 45 | extracted |
-| phase margin, buffer's level loop | | 80.9° | 82.3° | 84.3° | ≥ 45 | schematic buffer |
+| transimpedance at 10 MHz | every code | 56.8 dBΩ | 59.1 dBΩ | 60.7 dBΩ | ≥ 52 | extracted |
+| transimpedance at 10 MHz | lowest code, 3σ | 55.9 dBΩ | 58.3 dBΩ | 61.4 dBΩ | ≥ 52 | extracted |
+| −3 dB bandwidth | after trim | 1.87 GHz | 2.46 GHz | 3.38 GHz | ≥ 1.2 (stretch 1.6) | extracted |
+| −3 dB bandwidth | after the noisy trim, 3σ at ss_hot and ff_cold | 1.72 GHz | | 3.77 GHz | ≥ 1.2 | extracted |
+| peaking | after trim | 0.08 dB | 0.24 dB | 0.79 dB | ≤ 1.5 | extracted |
+| peaking | after the noisy trim, 3σ at ss_hot and ff_cold | 0 dB | | 1.04 dB | ≤ 1.5 | extracted |
+| peaking | untrimmed code 4 | 0.29 dB | 0.53 dB | 0.79 dB | reported | extracted |
+| input-referred noise, 1 MHz to 1.2 GHz | after trim | 0.527 µA | 0.622 µA | 0.722 µA | ≤ 1.0 | extracted |
+| input-referred noise, 1 MHz to 1.2 GHz | code 7, 3σ | 0.515 µA | | 0.740 µA | ≤ 1.0 | extracted |
+| output DC level | every code | 0.638 V | 0.655 V | 0.688 V | 0.3 to 1.1 | schematic buffer |
+| output DC level | every code, 3σ | 0.618 V | | 0.711 V | 0.3 to 1.1 | schematic buffer |
+| output DC level | test mode, code 4 | 0.638 V | 0.655 V | 0.688 V | 0.3 to 1.1 | schematic buffer |
+| x − in (M2's drain-source voltage) | 3σ | 0.494 V | | 0.735 V | ≥ 0.25 | extracted |
+| supply power | mission mode | | 4.13 mW | | ≤ 10 at tt | extracted and schematic |
+| supply power | test mode | | 7.44 mW | | ≤ 10 at tt | extracted and schematic |
+| gain from vdd to out, 1 MHz to 1.2 GHz | every code | −14.05 dB | −12.05 dB | −10.32 dB | ≤ −12, missed | extracted |
+| eye opening, whole circuit from power-up | PRBS7, 20 µA, 1.25 Gb/s | 96.3 % | 97.3 % | 97.9 % | ≥ 85 | extracted |
+| drift of out before the eye record | 400 ns | 0 mV | 0.001 mV | 0.027 mV | ≤ 0.5 | extracted |
+| phase margin, FCG loop | every code | 82.0° | 82.0° | 89.2° | ≥ 45 | extracted |
+| phase margin, sink loop | | 86.9° | 87.8° | 89.9° | ≥ 45 | extracted |
+| phase margin, buffer's level loop | | 81.0° | 82.3° | 84.7° | ≥ 45 | schematic buffer |
 | start-up, reference within 1 % | 10 ns and 100 µs ramps | 0 µs | 0.14 µs | 0.35 µs | ≤ 5 | schematic bias |
 | reference after the ramp over its steady value | both ramps | 1.000 | 1.000 | 1.000 | 0.98 to 1.02 | schematic bias |
-| kept trim code | 3σ at ss_hot and ff_cold | 0.92 | | 5.68 | 0.5 to 6.5 | extracted |
+| kept trim code | noisy trim, 3σ at ss_hot and ff_cold | 1.36 | | 6.04 | 0.5 to 6.5 | extracted |
 | code through the test path − code at out | 0.7, 1.0, 1.3 pF, at test conditions | 0 | 0 | 0 | 0 | extracted and schematic |
+| largest code distance of a noisy trial | 1000 trials at each of 35, 50 and 65 ps, at test conditions | 0 | 1 | 1 | ≤ 1 | extracted and schematic |
 | test path's current, mission mode | | 0.006 nA | 0.07 nA | 5.1 nA | ≤ 1 µA | schematic test path |
 | test path's load on out, mission mode | 1 GHz | 4.06 fF | 4.44 fF | 4.79 fF | ≤ 20 | schematic test path |
 | shift of out by the test path, mission mode | | 0 mV | 0 mV | 0 mV | ≤ 10 | schematic test path |
-| change of out's overshoot when the path turns on | code 4, test conditions | 0.02 pt | 0.06 pt | 0.10 pt | ≤ 0.5 | extracted and schematic |
+| change of out's overshoot when the path turns on | code 4, test conditions | 0.12 pt | 0.13 pt | 0.15 pt | ≤ 0.5 | extracted and schematic |
 | step at the tester over the step at out | code 4, 1.0 pF, test conditions | 0.246 | 0.261 | 0.269 | ≥ 0.2 | extracted and schematic |
-| first step after ten rises, against a settled part | 400 µs wait, 100 nF block | | 0.006 % | | ≤ 1 | extracted and schematic |
-| model bandwidth against the transistors | every code | 0.07 % | 4.9 % at code 3 | 5.9 % | ≤ 10 | model |
-| model eye opening | PRBS7, 20 µA, 1016 bits, noise | 68.8 % | 74.5 % | 80.0 % | ≥ 60 (stretch) | model |
-| model transimpedance at 10 MHz | every code | 56.4 dBΩ | 58.5 dBΩ | 60.1 dBΩ | ≥ 52 | model |
+| first step after ten rises, against a settled part | 400 µs wait, 100 nF block | | 0.009 % | | ≤ 1 | extracted and schematic |
+| model bandwidth against the transistors | every code | 0.32 % | 4.9 % at code 3 | 6.1 % | ≤ 10 | model |
+| model eye opening | PRBS7, 20 µA, 1016 bits, noise | 65.3 % | 72.8 % | 79.1 % | ≥ 60 (stretch) | model |
+| model transimpedance at 10 MHz | every code | 56.7 dBΩ | 58.9 dBΩ | 60.5 dBΩ | ≥ 52 | model |
 | model's trim code − transistors' trim code | | 0 | 0 | 0 | 0 | model |
 
 Where a row says 3σ, Typ is left out, because the figure is the mean less or plus three
 standard deviations of the samples at each corner, and Min and Max are the lowest and
-highest of those bounds. For the transimpedance at 3σ, Typ gives the lower bound at tt.
+highest of those bounds. For the transimpedance at 3σ, Typ gives the lower bound at tt. The
+lower bound of the peaking after the noisy trim falls below zero at ss_hot (−0.06 dB) and is
+shown as 0. The mismatch rows of the trim run at ss_hot (the lowest bandwidth) and ff_cold
+(the largest peaking step) only, because 30 samples at every corner would exceed CI's time.
+
+## Supply
+
+The supply bench puts AC on vdd with the photocurrent held at 10 µA DC and vpd bonded
+through its own 1 nH wire and 60 fF pad. The largest gain from vdd to out between 1 MHz and
+1.2 GHz is:
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| every code (worst, code 7) | −12.05 dB | −13.49 dB | −13.33 dB | −11.40 dB | −10.32 dB |
+| at the kept code | −12.53 dB | −13.61 dB | −13.45 dB | −12.55 dB | −11.35 dB |
+| where the worst lies | 830 MHz | 130 MHz | 140 MHz | 1.15 GHz | 1.04 GHz |
+
+The project's limit of −12 dB at every corner is missed at ff_cold and ff_hot. What is left
+is mostly the core's own R2, R3 and M6 group, and R2 cannot be filtered, so the reference
+output of the limiting amplifier's work is the step that closes it.
+
+Supply noise adds to the input-referred noise through this gain and the transimpedance. The
+supply bench prints the white noise density on vdd from 1 MHz to 1.2 GHz that, added in
+power to the circuit's own noise at code 7 (the noisiest code), fills the noise row's
+1.0 µA. The lowest over the codes:
+
+| Corner | Own noise at code 7 | Allowed supply noise | In band rms |
+|---|---|---|---|
+| tt | 0.622 µA | 88 nV/√Hz | 3.0 mV |
+| ss_cold | 0.526 µA | 128 nV/√Hz | 4.4 mV |
+| ss_hot | 0.581 µA | 130 nV/√Hz | 4.5 mV |
+| ff_cold | 0.678 µA | 60 nV/√Hz | 2.1 mV |
+| ff_hot | 0.718 µA | 57 nV/√Hz | 2.0 mV |
+
+So vdd may carry at most 57 nV/√Hz of white noise from 1 MHz to 1.2 GHz (2.0 mV rms in
+band). Noise that is not white must be weighted by the gain above, which peaks between
+100 MHz and 1.2 GHz.
 
 ## Production trim and the test path
 
@@ -124,54 +174,64 @@ A part keeps the code it gets on the tester, so the trim runs at 1.8 V and 27 °
 tester raises ten, which connects out to tout through the test path, and waits before the
 first step, because its DC block has charged to tout's idle level (about 1.7 V) and only
 the path's sink pulls it down: 400 µs for a block of 100 nF, and ten times as long for
-1 µF. It then applies photocurrent steps from 0 to 20 µA (50 ps edge), spaced by 20 µs or
-more so that each starts settled, and averages 64 of them at each code. The overshoot is
+1 µF. It then applies photocurrent steps and averages them at each code. The overshoot is
 (peak − final)/(final − initial), with the final level taken over the last nanosecond of a
-5 ns record.
+5 ns record and the peak read from a quartic fitted to the averaged record over 80 ps
+either side of its highest point. A raw maximum would read high on a noisy record.
+
+| Constant | Value |
+|---|---|
+| step | 0 to 20 µA photocurrent, a linear ramp of 50 ± 15 ps from 0 to 100 % |
+| step spacing | 20 µs or more, so that each step starts settled |
+| steps averaged at each code | 4096 |
+| tester noise | 0.3 mV rms at its 50 Ω input, white to 8 GHz |
+| target through the path | 7.87 % |
+| test time | at most 0.66 s a part (eight codes) |
 
 The codes are scanned upward from 0. The last code whose overshoot through the path is at
-most 8.65 % is kept, and the scan stops at the first code above it. The part fails trim
+most 7.87 % is kept, and the scan stops at the first code above it. The part fails trim
 (trim_ok = 0) when code 0 is already above the target, or when code 7 is kept with its
 overshoot more than its own step (from code 6) under the target. The tester then drops ten
 and sets the kept code at the trim pins.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| overshoot at out, tt (%) | 2.28 | 4.38 | 6.50 | 8.35 | 10.91 | 12.75 | 14.79 | 16.39 |
-| overshoot through the path, tt, 1.0 pF (%) | 2.22 | 4.17 | 6.11 | 7.95 | 10.06 | 11.94 | 13.95 | 15.61 |
+| overshoot at out, tt (%) | 0.77 | 2.62 | 4.56 | 6.18 | 8.59 | 10.15 | 11.94 | 13.33 |
+| overshoot through the path, tt, 1.0 pF (%) | 0.88 | 2.67 | 4.52 | 6.15 | 8.30 | 9.91 | 11.69 | 13.13 |
 
 The target through the path is the path's reading, at tt with a 1.0 pF tester, of a part
-whose overshoot at out is exactly 9.2 %. Over tt, ss, ff and both crossings of passives
-against transistors, with testers of 0.7 to 1.3 pF, code 3 reads 7.23 to 8.27 % through the
-path and code 4 reads 9.09 to 10.50 %, so the target leaves at least 0.38 of a point on
-either side. The target at out keeps the peaking of a 3σ part within 1.2 dB at every
-corner: the trim bench's highest such target is 11.4 % at ff_cold and 14.0 % or more
-elsewhere.
+whose overshoot at out is exactly 8.1 %. At tt, ss_cold and ff_cold, with testers of 0.7 to
+1.3 pF, the kept code reads at most 7.40 % through the path and the next code at least
+8.23 %. The circuit's own noise at the tester is about 0.22 mV rms, and after 4096
+averages a code's reading has a standard deviation of 0.13 to 0.15 point. In 1000 seeded
+trials at each edge no part kept a code two or more from the noiseless reading's code, and
+at most 0.7 % kept a neighbour. The target keeps the peaking of a 3σ part, with the
+reading's noise, within 1.2 dB at every corner (1.02 dB at ff_cold, the highest).
 
 The test path (test_buffer) reaches out through an 8 µm nmos switch. A 30 µm pfet follower
 with a 570 Ω load lifts the level, and a 150 µm lvt follower with a 570 Ω sink drives the
 pad. Every current flows through a switch on ten, so with ten low the path draws only
-leakage and hangs under 5 fF on out. With ten high it draws 3.3 mW at tt, delivers about a
-quarter of out's step to the tester's 50 Ω, and moves the reading by under half a point
-between a 0.7 pF and a 1.3 pF tester.
+leakage and hangs under 5 fF on out. With ten high the IP draws 7.44 mW at tt, the path
+delivers about a quarter of out's step to the tester's 50 Ω, and the reading moves by at
+most 0.12 point between a 0.7 pF and a 1.3 pF tester at the kept code.
 
 ## Gain budget
 
 The budget splits the transimpedance at 10 MHz, at code 3, on the extracted core (doc/budgets.md,
-written by `make budgets` from runs on commit c5e57f7). The share is the part of the
+written by `make budgets` from runs on commit 43429dc). The share is the part of the
 photocurrent that M1 carries into o, and the impedance at o is set by M1 and M5 (about
 1/gm5).
 
 | Stage | tt | ff_cold (lowest transimpedance) |
 |---|---|---|
-| input impedance, v(in)/i_ph | 54.9 Ω | 45.4 Ω |
+| input impedance, v(in)/i_ph | 54.0 Ω | 45.4 Ω |
 | x gain, v(x)/v(in) | 6.78 | 6.25 |
-| y gain, v(y)/v(x) | −1.31 | −1.43 |
+| y gain, v(y)/v(x) | −1.35 | −1.43 |
 | coupling into M1's gate, v(yg)/v(y) | 0.962 | 0.958 |
-| share through M1 into o | 0.816 | 0.827 |
-| impedance at o (M1 and M5) | 1173 Ω | 930 Ω |
-| buffer into 150 fF, v(out)/v(o) | 0.894 | 0.861 |
-| transimpedance, product of the last three | 58.64 dBΩ | 56.43 dBΩ |
+| share through M1 into o | 0.808 | 0.818 |
+| impedance at o (M1 and M5) | 1247 Ω | 988 Ω |
+| buffer into 150 fF, v(out)/v(o) | 0.890 | 0.859 |
+| transimpedance, product of the last three | 59.05 dBΩ | 56.83 dBΩ |
 
 The product agrees with the ac bench within 0.0001 dB at both corners.
 
@@ -180,55 +240,57 @@ The product agrees with the ac bench within 0.0001 dB at both corners.
 The budget splits the input-referred noise from 1 MHz to 1.2 GHz at code 3 by device group,
 from .noise at tt and at ff_hot, the noisiest corner. Per-device figures need the devices'
 names, which the extraction renumbers, so the budget runs on the schematic of the core. The
-extracted core's totals are 0.592 µA at tt and 0.678 µA at ff_hot, within 0.0002 µA of the
-schematic's.
+extracted core's totals at code 3 are 0.622 µA at tt and 0.719 µA at ff_hot, within
+0.001 µA of the schematic's.
 
 | Group | tt | share | ff_hot | share |
 |---|---|---|---|---|
-| M4 (sink) | 0.482 µA | 66 % | 0.557 µA | 68 % |
-| M5 and trim_array | 0.274 µA | 22 % | 0.301 µA | 20 % |
-| M2 and R2 | 0.123 µA | 4 % | 0.139 µA | 4 % |
-| M1 and M3 | 0.101 µA | 3 % | 0.112 µA | 3 % |
-| buffer | 0.097 µA | 3 % | 0.111 µA | 3 % |
-| bias lines, filters and replicas | 0.065 µA | 1 % | 0.097 µA | 2 % |
-| M6 and R3 | 0.061 µA | 1 % | 0.065 µA | 1 % |
-| bias block | 0.006 µA | 0 % | 0.009 µA | 0 % |
+| M4 (sink) | 0.506 µA | 66 % | 0.588 µA | 67 % |
+| M5 and trim_array | 0.292 µA | 22 % | 0.327 µA | 21 % |
+| M2 and R2 | 0.128 µA | 4 % | 0.147 µA | 4 % |
+| M1 and M3 | 0.106 µA | 3 % | 0.118 µA | 3 % |
+| buffer | 0.098 µA | 3 % | 0.117 µA | 3 % |
+| bias lines, filters and replicas | 0.066 µA | 1 % | 0.098 µA | 2 % |
+| M6 and R3 | 0.063 µA | 1 % | 0.068 µA | 1 % |
+| bias block | 0.023 µA | 0 % | 0.032 µA | 0 % |
 | test path (off) | 0.000 µA | 0 % | 0.000 µA | 0 % |
 | bench photodiode and pin drives | 0.022 µA | 0 % | 0.024 µA | 0 % |
-| total | 0.592 µA | | 0.678 µA | |
+| total | 0.623 µA | | 0.720 µA | |
 
 The sink dominates, and about half of each sink finger's noise is flicker noise, which is
-why the density in the plot below falls steeply up to about 100 MHz.
+why the density in the plot below falls steeply up to about 100 MHz. The bias block's
+share includes the string's and vpd's filters.
 
 ## Model
 
 model/habfcg_model.sv is a real-number SystemVerilog model for integrators. It integrates
-the photodiode, bond wire and input node with Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)),
-where A(s) carries the x and y poles, then M5's stage with the impedance
-(1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and the gate resistance R of each code, then the
-buffer pole and the output level. Input-referred noise is added to the photocurrent from
-seeded random numbers shaped like the transistors' .noise density. The model bench takes
-every parameter from block benches on the transistors at the same corner. At tt, in the CI
-run of commit c5e57f7, it finds:
+the photodiode, bond wire, vpd's return filter and input node with
+Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries the x and y poles,
+then M5's stage with the impedance (1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and the gate
+resistance R of each code, then the buffer pole and the output level. Input-referred noise
+is added to the photocurrent from seeded random numbers shaped like the transistors' .noise
+density. The model bench takes every parameter from block benches on the transistors at the
+same corner. At tt, in the CI run of commit 43429dc, it finds:
 
 | Parameter | tt |
 |---|---|
-| gm1, Cgs1 | 1.46 mS, 9.1 fF |
+| gm1, Cgs1, M1's drain transconductance | 1.43 mS, 9.6 fF, 1.62 mS |
 | gm2 below and above its lag pole (2.7 GHz) | 3.9 and 6.0 mS |
-| input node capacitance | 56 fF |
-| loop gain A(0), x and y poles | 8.8, 2.7 and 8.6 GHz |
-| gm5, Cgs5, CL (effective fit) | 0.93 mS, 8.0 fF, 86 fF |
-| gate resistance, codes 0 to 7 | 4.97, 5.41, 5.95, 6.31, 7.11, 7.49, 7.98, 8.32 kΩ |
-| buffer gain and pole | 0.888, 7.0 GHz |
-| output level | 0.656 V |
-| noise, white part and corner of the f² part | 16.5 pA/√Hz, 3.8 GHz |
+| input node capacitance | 55 fF |
+| loop gain A(0), x and y poles | 9.1, 2.8 and 8.3 GHz |
+| gm5, Cgs5, CL (effective fit) | 0.88 mS, 11.2 fF, 89 fF |
+| gate resistance, codes 0 to 7 | 4.89, 5.21, 5.60, 5.87, 6.45, 6.73, 7.08, 7.33 kΩ |
+| buffer gain and pole | 0.884, 6.5 GHz |
+| output level | 0.655 V |
+| noise, white part and corner of the f² part | 17.5 pA/√Hz, 4.0 GHz |
 
-Its bandwidth lies within 5.9 % of the transistors' at every code and corner, and runs
-0 to 6 % high. Its production trim keeps code 3 at every corner, as the transistors do.
+Its bandwidth lies within 6.1 % of the transistors' at every code and corner. Its
+production trim reads its steps through the same tester with 4096 averages and its own
+noise, and keeps the transistors' code at every corner.
 
 ## Curves
 
-All curves are at tt unless marked, from `make plots` on commit c5e57f7.
+All curves are at tt unless marked, from `make plots` on commit 43429dc.
 
 ![Transimpedance at every code](transimpedance_tt.png)
 

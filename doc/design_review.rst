@@ -479,10 +479,11 @@ show, and what was done with each:
        input, more than the whole noise row.
      - high
      - M5's gate string and the trim switches' n-wells hang from vtrim, filtered off vdd in
-       bias (186 kOhm and 2 pF). The photodiode returns through its own pin vpd, filtered to
-       vss in two sections (51 MHz). The follower's drain sits under a native cascode.
-       R2 and R3 stay on vdd. The gain fell from -9.5 to -12.4 dB at tt, but ff_hot stays
-       about 1 dB short of the project's -12 dB after four recorded attempts (case 49).
+       bias (186 kOhm and 2 pF). The photodiode returns through its own pin vpd, fed from
+       vdd through two RC sections to vss (51 MHz). The follower's drain sits under a
+       native cascode. R2 and R3 stay on vdd. On the schematic the gain fell from -9.5 to
+       -12.4 dB at tt. In CI, on the extracted core, ff_hot reaches -10.3 dB and ff_cold
+       -11.4 dB against the project's -12 dB, after four recorded attempts (case 49).
      - row supply_rejection (supply bench, five corners), which stands in signoff/pending
        with its best figure; the note on the supply paths holds the budget and the attempts
    * - 45

@@ -60,6 +60,23 @@ The worst point lies between 110 and 290 MHz at every corner. The row is met at 
 ss_hot and ff_cold (there by only 0.05 dB) and missed at ff_hot by 1.1 dB. On commit
 88587d5 the same bench gave -9.5 dB at tt and -7.6 dB at ff_hot.
 
+## On the extracted core
+
+The tables above come from the schematic of tia_core. CI runs the same bench on the
+extracted core, where the figures are worse at the two ff corners and near 1 GHz. In the CI
+run of commit 43429dc, the largest gain over the codes (code 7 at every corner) was:
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| every code | -12.05 | -13.49 | -13.33 | -11.40 | -10.32 |
+| where | 828 MHz | 130 MHz | 136 MHz | 1146 MHz | 1044 MHz |
+| code 3 | -12.53 | -13.61 | -13.45 | -12.21 | -11.06 |
+
+On the extracted core code 7 peaks near the top of the band at tt and at both ff corners,
+0.5 to 1 dB above the lower codes, which still peak near 130 to 170 MHz as on the schematic.
+The cause of that high-frequency rise was not isolated. The row's best figure is therefore
+-10.32 dB at ff_hot, not the schematic's -10.9 dB, and the pending entry quotes it.
+
 ## Path budget
 
 Each vdd terminal of the netlist was moved onto its own source, in a copy of the bench's deck

@@ -136,7 +136,7 @@ its CPU time. Summed over that run:
 | noise | 150 | 1.4 |
 | startup | 10, and 10 for its fault | 1.1 and 1.0 |
 | observation | 3 | 1.1 |
-| the other ten benches | | 1.0 |
+| the other seven benches | 27 | 1.0 |
 
 The step transients of production trim dominate the trim, lean trim, trials, observation,
 model and function benches. They run at a 4 ps maximum step, which reads at most 0.011 point

@@ -114,9 +114,14 @@ built. The datasheet gives the supply noise that the noise row allows.
 crossings of the specification's ranges that the locked corners leave out (ss at −40 °C with
 low R and C, ff at 85 °C with high R and C, ff at 85 °C and 1.62 V, ss at −40 °C and 1.98 V,
 ff at −40 °C and 1.62 V with high R and C), from crossings/habfcg_crossings.toml, outside CI.
-The table in doc/notes/crossings.md was made on commit c5e57f7, before the quiet rails, the
-redrawn M5 and the trim's new centre, and it has not been run again since. On that commit
-every row was met at every crossing.
+The table in doc/notes/crossings.md was made on commit 9c01a19 from a fresh clone with
+`make crossings JOBS=6` (2.0 minutes on 8 cores). Every row was met at every crossing
+without mismatch, and none came within 0.2 dB of a limit. The highest peaking after trim
+was 0.53 dB, at ss, −40 °C and 1.98 V, and the code through the test path equalled the
+code at out at every crossing. The kept code moves with the passives, though: code 5 at ss
+with low R and C and code 3 at ff with high R and C, against 3 and 4 at the locked corners.
+Those two crossings are not run under mismatch, and a slow part with low resistors has
+less room at the top of the range.
 
 ### CPU time
 

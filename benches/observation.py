@@ -14,12 +14,6 @@ TESTERS_PF = (0.7, 1.0, 1.3)
 LOADING_CODE = 4
 
 
-def session_deck(header, netlist):
-    lines = [*trim.step_circuit(header, netlist, ROOT, "production trim at out and through the test path", trim.AT_OUT.ten),
-             ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def swing(folder, code, reading):
     time, value = spice.read_wrdata(trim.step_file(folder, code, reading))
     return measure.step_swing(time, value, trim.STEP_TIME, trim.SETTLE_WINDOW)
@@ -29,7 +23,8 @@ def main():
     header, netlist, folder = spice.signoff_files()
 
     deck = folder / "observation.sp"
-    deck.write_text(session_deck(header, netlist))
+    deck.write_text(trim.session_deck(header, netlist, ROOT, "production trim at out and through the test path",
+                                      trim.AT_OUT.ten))
     with spice.Session(deck) as session:
         at_out, _, overshoots = trim.session_trim(session, folder, trim.AT_OUT)
         for code, value in overshoots.items():

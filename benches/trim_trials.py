@@ -27,7 +27,7 @@ def main():
 
     # one session: the density at the tester, then every code's step at each edge
     deck = folder / "trim_trials.sp"
-    deck.write_text("\n".join([*trim.step_circuit(header, netlist, ROOT, "production trim trials"), ".end"]) + "\n")
+    deck.write_text(trim.session_deck(header, netlist, ROOT, "production trim trials"))
     records = {}
     with spice.Session(deck) as session:
         session.command(*trim.noise_commands(folder))

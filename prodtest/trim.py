@@ -191,6 +191,11 @@ def step_circuit(header, netlist, root, title, ten=THROUGH_PATH.ten):
     ]
 
 
+def session_deck(header, netlist, root, title, ten=THROUGH_PATH.ten):
+    """The step circuit as a deck for a session, whose control lines are sent one step at a time."""
+    return "\n".join([*step_circuit(header, netlist, root, title, ten), ".end"]) + "\n"
+
+
 def step_deck(header, netlist, root, folder, readings=(THROUGH_PATH,), noise=False):
     """Step transients at every code for each reading, at the test supply and temperature.
 
@@ -228,7 +233,7 @@ def session_trim(session, folder, reading=THROUGH_PATH, setup=(), reader=noisele
 def lean_trim(header, netlist, root, folder, reading=THROUGH_PATH):
     """The rule in a session of its own, stepping only as far as it asks. Returns (code, ok, overshoots)."""
     deck = folder / "trim_lean_steps.sp"
-    deck.write_text("\n".join([*step_circuit(header, netlist, root, "production trim steps", reading.ten), ".end"]) + "\n")
+    deck.write_text(session_deck(header, netlist, root, "production trim steps", reading.ten))
     with spice.Session(deck) as session:
         return session_trim(session, folder, reading)
 

@@ -39,8 +39,9 @@ run of commit 43429dc.
 
 The photodiode returns through its own pin vpd, which bias feeds from vdd through two RC
 sections to vss (300 Ω and 1 pF, then 700 Ω and 3 pF, a 51 MHz corner), so that the supply
-does not reach in through the photodiode's 200 fF. vpd sits about 25 mV below vdd. M5's gate string hangs from vtrim, 186 kΩ and 2 pF off
-vdd. The string carries no DC current, so the filter costs no headroom.
+does not reach in through the photodiode's 200 fF. vpd sits about 25 mV below vdd. M5's
+gate string hangs from vtrim, 186 kΩ and 2 pF off vdd. The string carries no DC current, so
+the filter costs no headroom.
 
 ## Results
 
@@ -94,19 +95,17 @@ habfcg holds no logic (the trim code and ten are set at pins by the tester), so 
 The supply bench (benches/supply.spice) puts AC on vdd with the photocurrent held at 10 µA
 and prints the largest gain from vdd to out between 1 MHz and 1.2 GHz at every code. vpd has
 its own 1 nH bond wire and 60 fF pad in this bench. The project row asks for −12 dB or less
-at every corner, and it is not met. In the CI run of commit 43429dc:
-
-| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| worst over the codes (code 7) | −12.05 dB | −13.49 dB | −13.33 dB | −11.40 dB | −10.32 dB |
-| at the kept code | −12.53 dB (3) | −13.61 dB (3) | −13.45 dB (3) | −12.55 dB (4) | −11.35 dB (4) |
+at every corner, and it is not met. In the CI run of commit 43429dc the worst code (code 7)
+reaches −10.32 dB at ff_hot and −11.40 dB at ff_cold, near 1 GHz, while tt, ss_cold and
+ss_hot hold −12.05 dB or less. The datasheet gives every corner at the kept code and the
+supply noise that the noise row allows.
 
 Before the quiet rails the output followed the supply with a gain near 1 (+4.4 dB at ff_hot
 near 1 GHz). What is left is mostly the core's own R2, R3 and M6 group, which alone gives
 −7.2 dB at ff_hot, and R2 carries 0.4 to 0.55 mA and cannot be filtered. Four recorded
 attempts (doc/notes/supply-paths.md) did not reach −12 dB single-ended, so the row stays in
 signoff/pending with its best figure until the limiting amplifier's reference output is
-built. The datasheet gives the supply noise that the noise row allows.
+built.
 
 ### Crossings
 
@@ -145,7 +144,7 @@ its CPU time. Summed over that run:
 
 The step transients of production trim dominate the trim, lean trim, trials, observation,
 model and function benches. They run at a 4 ps maximum step, which reads at most 0.011 point
-above a 1 ps step at codes 3 and 4 at tt, ss_hot and ff_cold and takes 30 % of its time, and
+above a 1 ps step at codes 3 and 4 at tt, ss_hot and ff_cold in 30 % of its time, and
 the function and model benches step only as far as the trim rule asks. Run alone on this
 machine before and after that change (commits 8ccede3 and 43429dc), one lean trim run at
 ff_cold fell from 12.4 to 8.4 s, the trim bench at tt from 30 to 21 s, the function bench
@@ -271,24 +270,15 @@ after-trim bench calls it unchanged. The lean trim bench of the mismatch rows
 (benches/trim_lean.py) keeps one ngspice session open and steps only as far as the rule
 asks.
 
-The tester is part of the procedure, and its figures are stated once, in prodtest/trim.py:
-
-| Constant | Value |
-|---|---|
-| target through the path (PATH_TARGET) | 7.87 % |
-| target at out (TARGET), the reference for the path and the model's target | 8.1 % |
-| step | 0 to 20 µA, a linear ramp of 50 ± 15 ps from 0 to 100 % |
-| record | 5 ns, step at 0.5 ns, final level over the last 1 ns |
-| steps averaged at each code | 4096 |
-| tester noise at its 50 Ω input | 0.3 mV rms, white to 8 GHz |
-| step spacing | 20 µs or more, so that each step starts settled |
-| wait after ten rises | 400 µs for a 100 nF DC block |
-
-At most eight codes of 4096 steps at 20 µs take 0.66 s a part. The peak is read from a
-quartic fitted to the averaged record over 80 ps either side of its highest point, which
-noise does not bias (prodtest/measure.py). The circuit's own noise at the tester is about
-0.22 mV rms, so after averaging the reading of a code has a standard deviation of 0.13 to
-0.15 point, where a code moves the reading by about 2 points.
+The tester is part of the procedure. Its constants (targets, step and edge, averages, tester
+noise and bandwidth) are set once, in prodtest/trim.py, and the datasheet's production-trim
+section lists them with the wait and the test time a part. The rule at out (TARGET, 8.1 %)
+is the reference that the path's target (PATH_TARGET, 7.87 %) is taken from, and the
+model's trim uses it. The peak is read from a quartic fitted to the averaged record over
+80 ps either side of its highest point, which noise does not bias (prodtest/measure.py). In
+the trim bench of the CI run of commit 43429dc the circuit's own noise at the tester is
+0.21 to 0.23 mV rms, and after averaging the reading of a code has a standard deviation of
+0.13 to 0.15 point, where a code moves the reading by about 2 points.
 
 The path target is the path's reading, at tt with a 1.0 pF tester, of a part whose
 overshoot at out is exactly 8.1 % (path_target_pct of the trim bench, 7.85 to 7.87 % over
@@ -351,12 +341,12 @@ benches/photodiode.spice holds the bench's photodiode: a current source with 200
 10 µS and 20 Ω, returned to vpd, behind a 1 nH bond wire with a Q of 30 at 1.2 GHz
 (0.251 Ω) and a 60 fF pad. Its photocurrent is a drive voltage in microamperes (10 µA DC by
 default, replaced by a step or a PRBS). Note that the 10 µS shunt also carries about 15 µA
-of DC into in, since in sits about 1.4 V below vpd. Every bench ties the photodiode's return straight to
-vpd, and only the supply bench adds vpd's own 1 nH bond wire and 60 fF pad. The same file
-holds the limiting amplifier's 150 fF input and the tester's input at tout: a probe and pad
-of 1.0 pF (0.7 to 1.3 pF in the observation bench), AC-coupled through 100 nF into 50 Ω.
-Every bench drives ten through 1 kΩ, low unless the bench is in test mode, like the trim
-pins.
+of DC into in, since in sits about 1.4 V below vpd. Every bench ties the photodiode's
+return straight to vpd, and only the supply bench adds vpd's own 1 nH bond wire and 60 fF
+pad. The same file holds the limiting amplifier's 150 fF input and the tester's input at
+tout: a probe and pad of 1.0 pF (0.7 to 1.3 pF in the observation bench), AC-coupled through
+100 nF into 50 Ω. Every bench drives ten through 1 kΩ, low unless the bench is in test mode,
+like the trim pins.
 
 ## Layout of the repository
 

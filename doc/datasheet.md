@@ -3,9 +3,9 @@
 habfcg is the transimpedance front end of the optical receiver of a 1.25 Gb/s link, in
 SKY130 at 1.8 V. It takes the current of a 200 fF photodiode, bonded through 1 nH onto a
 60 fF pad, and drives the limiting amplifier's 150 fF input with 57 to 61 dBΩ and 1.9 to
-3.4 GHz of bandwidth after trim. The core is a feedforward common-gate TIA after "Feedforward common-gate
-transimpedance amplifier circuit based on a CMOS active inductor in parallel" (Infrared and
-Laser Engineering, 2022, Sections 1 and 2). Its two common-source stages are loaded by lvt
+3.4 GHz of bandwidth after trim. The core is a feedforward common-gate TIA after
+"Feedforward common-gate transimpedance amplifier circuit based on a CMOS active inductor
+in parallel" (Infrared and Laser Engineering, 2022, Sections 1 and 2). Its two common-source stages are loaded by lvt
 NMOS active inductors, and the gate resistor of the output inductor (M5) is a 3-bit
 res_high_po array whose code is set at pins after production trim. A beta multiplier with
 start-up biases the core, an lvt source follower drives the output, and a test path carries
@@ -139,7 +139,7 @@ shown as 0. The mismatch rows of the trim run at ss_hot (the lowest bandwidth) a
 
 The supply bench puts AC on vdd with the photocurrent held at 10 µA DC and vpd bonded
 through its own 1 nH wire and 60 fF pad. The largest gain from vdd to out between 1 MHz and
-1.2 GHz is:
+1.2 GHz, in the CI run of commit 43429dc, is:
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -183,10 +183,11 @@ either side of its highest point. A raw maximum would read high on a noisy recor
 |---|---|
 | step | 0 to 20 µA photocurrent, a linear ramp of 50 ± 15 ps from 0 to 100 % |
 | step spacing | 20 µs or more, so that each step starts settled |
+| target at out, the reference the path's target is taken from | 8.1 % |
 | steps averaged at each code | 4096 |
 | tester noise | 0.3 mV rms at its 50 Ω input, white to 8 GHz |
 | target through the path | 7.87 % |
-| test time | at most 0.66 s a part (eight codes) |
+| test time | at most 0.66 s a part (eight codes of 4096 steps at 20 µs) |
 
 The codes are scanned upward from 0. The last code whose overshoot through the path is at
 most 7.87 % is kept, and the scan stops at the first code above it. The part fails trim
@@ -200,13 +201,14 @@ and sets the kept code at the trim pins.
 | overshoot through the path, tt, 1.0 pF (%) | 0.88 | 2.67 | 4.52 | 6.15 | 8.30 | 9.91 | 11.69 | 13.13 |
 
 The target through the path is the path's reading, at tt with a 1.0 pF tester, of a part
-whose overshoot at out is exactly 8.1 %. At tt, ss_cold and ff_cold, with testers of 0.7 to
-1.3 pF, the kept code reads at most 7.40 % through the path and the next code at least
-8.23 %. The circuit's own noise at the tester is about 0.22 mV rms, and after 4096
-averages a code's reading has a standard deviation of 0.13 to 0.15 point. In 1000 seeded
-trials at each edge no part kept a code two or more from the noiseless reading's code, and
-at most 0.7 % kept a neighbour. The target keeps the peaking of a 3σ part, with the
-reading's noise, within 1.2 dB at every corner (1.02 dB at ff_cold, the highest).
+whose overshoot at out is exactly 8.1 %. The figures here and in the table above come from
+the CI run of commit 43429dc. At tt, ss_cold and ff_cold, with testers of 0.7 to 1.3 pF,
+the kept code reads at most 7.40 % through the path and the next code at least 8.23 %. The
+circuit's own noise at the tester is 0.21 to 0.23 mV rms, and after 4096 averages a code's
+reading has a standard deviation of 0.13 to 0.15 point. In 1000 seeded trials at each edge
+no part kept a code two or more from the noiseless reading's code, and at most 0.7 % kept a
+neighbour. The target keeps the peaking of a 3σ part, with the reading's noise, within
+1.2 dB at every corner (1.02 dB at ff_cold, the highest).
 
 The test path (test_buffer) reaches out through an 8 µm nmos switch. A 30 µm pfet follower
 with a 570 Ω load lifts the level, and a 150 µm lvt follower with a 570 Ω sink drives the

@@ -208,9 +208,9 @@ def document(runs, commit):
         "# Gain and noise budgets",
         "",
         "The budgets split the transimpedance and the input-referred noise of habfcg at code "
-        f"{KEPT_CODE}, the code that production trim keeps at tt and ss (ff parts keep code 4), among the stages "
-        "and devices of the "
-        "front end, with the bench photodiode and the 150 fF load of the limiting amplifier.",
+        f"{KEPT_CODE}, the code that production trim keeps at tt and ss (ff parts keep code 4), among the "
+        "stages and devices of the front end, with the bench photodiode and the 150 fF load of the limiting "
+        "amplifier.",
         "",
         "## Gain at 10 MHz",
         "",

@@ -308,7 +308,8 @@ test_buffer carries out to the pad tout while ten is high. An nmos switch (8 µm
 to a 30 µm pfet follower with a 570 Ω load, which lifts the level by its gate-source voltage,
 and a 150 µm lvt follower with a 570 Ω sink drives the pad. Every current runs through a
 switch on ten, so in mission mode the path draws only leakage (5 nA at ff_hot), hangs 4.1
-to 4.8 fF on out and leaves out's level where it was. In test mode the IP draws 7.44 mW at
+to 4.8 fF on out and leaves out's level where it was (CI run of commit 43429dc, as the rest
+of this paragraph). In test mode the IP draws 7.44 mW at
 tt, the path reads the step at about a quarter of its size at the tester's 50 Ω, and out's
 own overshoot moves by at most 0.15 point at test conditions.
 

@@ -39,7 +39,8 @@ let supply = v(steady)[last]
 let conducting = v(xsteady.xbias.nres)[last]
 let reached = v(vdd) >= 0.9 * supply
 let t90 = vecmin(time + 1 - reached)
-let outside = abs(reference / final - 1) > 0.01
+* gt, because a bare > in a let line redirects its output to a file
+let outside = abs(reference / final - 1) gt 0.01
 let last_outside = vecmax(time * outside)
 let settle_us = (last_outside - t90) * 1e6
 if settle_us < 0

@@ -1,11 +1,13 @@
 * Bench photodiode, bond wire and pad, and the limiting amplifier's input
 
 * drive carries the photocurrent in microamperes, as volts against vss.
-* The photodiode returns to ret, the IP's filtered pin vpd, so its current flows into in.
+* The photodiode returns to ret, the IP's filtered pin vpd, through vpd's own bond wire and
+* pad, as on every assembled part, so its current flows into in.
 .subckt photodiode ret vss in drive
-gph ret anode drive vss 1u
-cpd anode ret 200f
-rshunt anode ret 100k
+gph cathode anode drive vss 1u
+cpd anode cathode 200f
+rshunt anode cathode 100k
+xreturn cathode ret vss return_wire
 rcontact anode wire 20
 * 1 nH with Q = 30 at 1.2 GHz
 lbond wire bondloss 1n
@@ -31,7 +33,7 @@ ccouple pad term 100n
 rterm term vss 50
 .ends
 
-* vpd's own bond wire and pad, for the supply bench only: 1 nH with Q = 30 at 1.2 GHz, as the input's
+* vpd's own bond wire and pad: 1 nH with Q = 30 at 1.2 GHz, as the input's
 .subckt return_wire ret pin vss
 lreturn ret returnloss 1n
 rreturn returnloss pin 0.251

@@ -6,9 +6,8 @@
 .param supply_ac=1 signal_ac=0
 vsupply vdd 0 dc {vdd} ac {supply_ac}
 * the photocurrent stays DC while vdd carries the AC
-xpd pdreturn 0 in drive photodiode
+xpd vpd 0 in drive photodiode
 vdrive drive 0 dc 10 ac {signal_ac}
-xreturn pdreturn vpd 0 return_wire
 
 * A high trim pin is pulled up through 1k from vdd itself, AC included, as logic on the
 * same supply would drive it. This is harder than a quiet pin, because the supply then

@@ -49,6 +49,11 @@ module habfcg_model;
   localparam real R_BOND = 0.251;
   localparam real C_PAD = 60e-15;
 
+  // vpd's own bond wire and pad, in series with the photodiode and the input's wire
+  localparam real L_RETURN = 1e-9;
+  localparam real R_RETURN = 0.251;
+  localparam real C_PAD_RETURN = 60e-15;
+
   // the photodiode's return filter in bias: R_outer from vdd, C_outer, R_inner to vpd, C_inner
   real r_return_outer, c_return_outer, r_return_inner, c_return_inner;
 
@@ -172,15 +177,15 @@ module habfcg_model;
     conductance[0][1] = 1.0;
     source[0] = 1.0;
 
-    // bond wire: L i_bond' = v_diode + v_return - (R_contact + R_bond) i_bond - v_in
-    capacitance[1][1] = L_BOND;
+    // both bond wires: (L + L_return) i_bond' = v_diode + v_return - (R_contact + R_bond + R_return) i_bond - v_in
+    capacitance[1][1] = L_BOND + L_RETURN;
     conductance[1][0] = -1.0;
-    conductance[1][1] = R_CONTACT + R_BOND;
+    conductance[1][1] = R_CONTACT + R_BOND + R_RETURN;
     conductance[1][2] = 1.0;
     conductance[1][6] = -1.0;
 
-    // return at vpd: C_inner v_return' = -i_bond - (v_return - v_filter) / R_inner
-    capacitance[6][6] = c_return_inner;
+    // return at vpd's pad: (C_inner + C_pad_return) v_return' = -i_bond - (v_return - v_filter) / R_inner
+    capacitance[6][6] = c_return_inner + C_PAD_RETURN;
     conductance[6][1] = 1.0;
     conductance[6][6] = 1.0 / r_return_inner;
     conductance[6][7] = -1.0 / r_return_inner;

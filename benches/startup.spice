@@ -49,6 +49,14 @@ end
 let final_to_conducting = final / conducting
 print settle_us
 print final_to_conducting
+
+* out within 1 mV of the steady copy's out, which is its final level
+let drift = abs(v(out) - v(outsteady)) gt 1m
+let out_settle_us = (vecmax(time * drift) - t90) * 1e6
+if out_settle_us < 0
+  let out_settle_us = 0
+end
+print out_settle_us
 .endc
 
 .end

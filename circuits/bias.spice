@@ -35,10 +35,11 @@ xmkick pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29
 * Quiet rails
 * M5's gate string carries no DC current, so it hangs from a slow RC off vdd; the trim
 * switches' n-wells sit on the same node so no p+ junction forward-biases when vdd falls.
-* The corner sits near 0.4 MHz on purpose. There the string's residual opposes R2's supply
-* term, which the slow loops leave uncancelled near 1 MHz. 140k to 280k give the same figure.
-xrtrim vdd vtrim vss sky130_fd_pr__res_high_po_0p35 l=200 $ 186k
-xctrim vtrim vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, corner about 0.43 MHz
+* The corner sits near 0.7 MHz on purpose. Below it the string's term opposes the core's own
+* term, which peaks at 0.3 to 0.4 MHz, and above it the string must be cut before 1 MHz. A
+* lower corner gives up that cancellation, and a higher one lets the string through at 1 MHz.
+xrtrim vdd vtrim vss sky130_fd_pr__res_high_po_0p35 l=60 $ 56k, corner about 0.7 MHz
+xctrim vtrim vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, 0.1 to 0.2 dB less supply gain above 100 MHz than 2 pF
 
 * Photodiode return
 * The photodiode sees vpd's last capacitor in series with its own 200 fF, so that capacitor

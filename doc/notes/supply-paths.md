@@ -2,17 +2,18 @@
 
 The front end is single-ended, so whatever vdd does reaches out unless each path is cut or
 cancelled. The supply bench (benches/supply.spice) puts 1 V of AC on vdd with the
-photocurrent held at 10 uA DC and prints, for every trim code, the largest gain from vdd to
-out between 1 MHz and 1.2 GHz (vdd_to_out_db). A high trim pin is pulled up through 1 kohm
-from vdd itself, so the supply also reaches the trim switches' gates. vpd has its own 1 nH
-bond wire and 60 fF pad in this bench only. The project row asks for at most -12 dB at every
-corner.
+photocurrent held at 10 uA DC and sweeps from 10 kHz to 1.2 GHz. For every trim code it prints
+the largest gain from vdd to out between 100 kHz and 1.2 GHz (vdd_to_out_db), the largest gain
+in each of four bands, and the supply ripple allowed in each band. A high trim pin is pulled up
+through 1 kohm from vdd itself, so the supply also reaches the trim switches' gates. The
+photodiode returns through vpd's own 1 nH bond wire and 60 fF pad, as in every bench. The
+project row asks for at most -12 dB at every corner.
 
 ## Where the supply gets in
 
 | Path | Node | Treatment |
 |---|---|---|
-| M5's gate string | vtrim | 186 kohm and 2 pF off vdd (0.43 MHz), in bias |
+| M5's gate string | vtrim | 56 kohm and 4 pF off vdd (0.7 MHz), in bias |
 | R2 at x | vdd | stays on vdd, it carries 0.4 to 0.55 mA |
 | M6's R3 and drain | vdd | stays on vdd, it cancels a large part of R2's term |
 | photodiode's 200 fF | vpd | two-pole filter to vss (300 ohm, 1 pF, 700 ohm, 3 pF), 51 MHz at tt, in bias |
@@ -20,153 +21,153 @@ corner.
 | M5's and the follower's wells | vdd | stay on vdd |
 | M5's drain, the reference lines, the bias, the test path | vdd | small, left alone |
 
-M5's string carries no DC current, so it can hang from a slow filter. The trim switches'
-n-wells share vtrim, so no p+ junction forward-biases when vdd falls faster than the filter.
-The deep n-wells stay on vdd. A well tied through the string's 186 kohm would drop by volts
-under a substrate current, and M5's 14 fF into o costs only -41 dB at 100 MHz.
+M5's string carries no DC current, so it can hang from a filter. The trim switches' n-wells
+share vtrim, so no p+ junction forward-biases when vdd falls faster than the filter. The deep
+n-wells stay on vdd.
 
 R2 cannot be filtered. Above the sink loop the main loop holds x to about a fifth of a supply
-step, so most of vdd/R2 flows through M2 and M1 into o (about -7 dB on its own). R3 lifts y
-with vdd against M3's inversion of x, and that cancels a good part of R2's term. Below about
-3 MHz the cancellation fades, because the sink loop and Cy's corner (both near 0.3 to
-0.4 MHz) turn R2's and R3's terms on with different phase. M5's filtered string then adds a
-term of nearly opposite phase. We picked the string's corner for that: with 186 kohm the
-1 MHz edge no longer sets the figure, and 140 to 280 kohm give the same worst figure, so the
-choice does not hinge on the resistor's spread. With the original 400 kohm the band edge at
-1 MHz was the worst point at tt (-11.6 dB).
+step, so most of vdd/R2 flows through M2 and M1 into o. R3 lifts y with vdd against M3's
+inversion of x, and that cancels a good part of R2's term from a few MHz up. Below that the
+sink loop and Cy's corner turn R2's and R3's terms on with different phase, and the core's
+own term (everything but the string) peaks at -3 to -4 dB between 270 and 440 kHz. The
+string's term, filtered at vtrim, is about as large there and of nearly opposite phase, so
+the sum falls to -7 to -8.6 dB, with its peak at 100 to 180 kHz.
 
-The photodiode's term is flat above the filter's corner, since the filter falls as fast as
-the 200 fF coupling into in rises. A second pole makes it fall above the corner. The corner
-must stay at 50 MHz or above, which sets the term near 100 to 200 MHz at about -25 dB.
+The string's corner is a compromise between two edges. A lower corner removes the string's
+term below 1 MHz, and with it the cancellation, so the core's own term shows. A higher corner
+lets the string through near 1 MHz, where it no longer cancels anything (with 4.7 kohm and
+1 pF the gain reaches 0 dB near 3 MHz at tt). Of the settings tried, 46 to 65 kohm with 4 pF
+(0.85 to 0.6 MHz) stay within 0.25 dB of the kept 56 kohm at the worst corner, and 56 kohm
+keeps 1.9 dB between the two edges at ff_hot. The larger capacitor also takes 0.1 to
+0.2 dB off the gain above 100 MHz. The smaller resistor's own noise adds 0.0007 uA to the
+noise at code 7 (0.6188 to 0.6195 uA at tt, own_noise_code7_ua of the supply bench).
+
+The photodiode's term is flat above its filter's corner and falls above the second pole. The
+path budget of attempt 4 (schematic, 1 MHz up) put it at about -25 dB near 100 to 200 MHz and
+the core group of R2, R3 and M6 at -7.2 dB alone at ff_hot.
 
 ## Results
 
 `signoff sim signoff/habfcg.toml supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---schematic --samples 0`, working tree of 2026-12-22 on commit 88587d5, tia_core from its
-schematic. Gain from vdd to out in dB, largest between 1 MHz and 1.2 GHz:
+--samples 0`, working tree of 2026-12-22 (trim array with its PMOS fixed part), tia_core
+extracted from build/gds/tia_core.gds. Largest gain from vdd to out between 100 kHz and
+1.2 GHz, in dB:
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | -12.8 | -13.9 | -13.7 | -12.6 | -11.4 |
-| 1 | -12.6 | -13.7 | -13.5 | -12.3 | -11.2 |
-| 2 | -12.7 | -13.8 | -13.6 | -12.4 | -11.2 |
-| 3 | -12.5 | -13.6 | -13.4 | -12.2 | -11.0 |
-| 4 | -12.8 | -13.8 | -13.7 | -12.5 | -11.3 |
-| 5 | -12.5 | -13.6 | -13.5 | -12.2 | -11.1 |
-| 6 | -12.6 | -13.7 | -13.5 | -12.3 | -11.1 |
-| 7 | -12.4 | -13.5 | -13.3 | -12.1 | -10.9 |
+| 0 | -7.98 | -7.21 | -8.10 | -7.86 | -8.55 |
+| 1 | -7.99 | -7.22 | -8.11 | -7.87 | -8.56 |
+| 2 | -7.99 | -7.21 | -8.10 | -7.87 | -8.56 |
+| 3 | -8.00 | -7.22 | -8.11 | -7.88 | -8.57 |
+| 4 | -7.98 | -7.21 | -8.10 | -7.87 | -8.55 |
+| 5 | -8.00 | -7.22 | -8.11 | -7.88 | -8.57 |
+| 6 | -7.99 | -7.22 | -8.10 | -7.87 | -8.56 |
+| 7 | -8.00 | -7.23 | -8.11 | -7.88 | -8.57 |
+| where | 139 kHz | 121 kHz | 106 kHz | 184 kHz | 160 kHz |
 
-The worst point lies between 110 and 290 MHz at every corner. The row is met at tt, ss_cold,
-ss_hot and ff_cold (there by only 0.05 dB) and missed at ff_hot by 1.1 dB. On commit
-88587d5 the same bench gave -9.5 dB at tt and -7.6 dB at ff_hot.
+The same run by band, the largest over the codes (code 0 below 1 MHz, code 7 above):
 
-## On the extracted core
-
-The tables above come from the schematic of tia_core. CI runs the same bench on the
-extracted core, where the figures are worse at the two ff corners and near 1 GHz. In the CI
-run of commit 43429dc, the largest gain over the codes (code 7 at every corner) was:
-
-| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| every code | -12.05 | -13.49 | -13.33 | -11.40 | -10.32 |
-| where | 828 MHz | 130 MHz | 136 MHz | 1146 MHz | 1044 MHz |
-| code 3 | -12.53 | -13.61 | -13.45 | -12.21 | -11.06 |
+| 100 kHz to 1 MHz | -8.0 | -7.2 | -8.1 | -7.9 | -8.6 |
+| 1 to 10 MHz | -11.8 | -13.5 | -12.6 | -11.9 | -10.4 |
+| 10 to 100 MHz | -12.8 | -13.8 | -13.6 | -12.7 | -11.4 |
+| 100 MHz to 1.2 GHz | -12.1 | -13.5 | -13.3 | -11.5 | -10.4 |
 
-On the extracted core code 7 peaks near the top of the band at tt and at both ff corners,
-0.5 to 1 dB above the lower codes, which still peak near 130 to 170 MHz as on the schematic.
-The cause of that high-frequency rise was not isolated. The row's best figure is therefore
--10.32 dB at ff_hot, not the schematic's -10.9 dB, and the pending entry quotes it.
+The row is missed at every corner, by 3.4 to 4.8 dB, below 1 MHz. From 1 MHz up the largest
+gain is -11.8 dB at tt and -10.4 dB at ff_hot, against -11.9 and -10.2 dB with the former
+186 kohm and 2 pF on the same tree (hand-run deck below).
 
-## Path budget
+## The string's corner
 
-Each vdd terminal of the netlist was moved onto its own source, in a copy of the bench's deck
-outside the project, and the AC was put on one path at a time. The paths' transfers add as
-phasors to the total (checked to 1e-9). The first table gives each path alone, the largest
-over the band and over codes 0, 3 and 7, in dB. The second gives the change in the bench's
-figure when that one path is held quiet, which is what removing it would buy.
+The supply bench's deck was run by hand at each corner with xrtrim and xctrim changed in its
+netlist, on the same tree as the results. Worst code, in dB:
 
-| Path alone | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| xrtrim, xctrim | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot, 1 to 10 MHz |
+|---|---|---|---|---|---|---|---|
+| 186 kohm, 2 pF (former) | 0.43 MHz | -7.05 | -6.29 | -7.12 | -7.05 | -7.69 | -12.4 |
+| 112 kohm, 2 pF | 0.69 MHz | -7.93 | -7.16 | -8.05 | -7.82 | -8.51 | -10.5 |
+| 93 kohm, 2 pF | 0.83 MHz | -8.16 | -7.39 | -8.28 | -8.03 | -8.72 | -8.9 |
+| 65 kohm, 4 pF | 0.60 MHz | -7.76 | -6.98 | -7.87 | -7.67 | -8.35 | -11.8 |
+| 56 kohm, 4 pF (kept) | 0.70 MHz | -7.98 | -7.21 | -8.10 | -7.86 | -8.55 | -10.4 |
+| 46 kohm, 4 pF | 0.85 MHz | -8.20 | -7.43 | -8.32 | -8.06 | -8.74 | -8.7 |
+
+Lower corners were tried earlier on the same day at tt and ff_hot only, and every one is worse:
+372 kohm with 2 pF gives -5.45 and -6.22 dB, 744 kohm with 2 pF -4.25 and -5.01 dB, and 1.1 Mohm
+with 8 pF -3.38 and -4.02 dB. Above 0.85 MHz the 1 to 10 MHz band takes over and rises fast
+(93 kohm to 74 kohm with 2 pF moves ff_hot from -8.7 to -7.0 dB).
+
+The split between the string and the rest comes from hand-run decks of the same day. out and
+vtrim were written out as complex values at 186 and 372 kohm with 2 pF, and out was solved at
+every frequency as a part that follows vtrim plus a part that does not. That split predicts
+the kept setting within 0.01 dB at its worst point. With it, an ideal one-pole filter at its
+best corner (0.75 MHz) gives -7.6 dB at ss_cold, and neither two real poles, a complex pair
+nor a lag-lead network does better, so no passive filter on vtrim closes the row.
+
+## Start-up
+
+The startup bench prints out_settle_us, the time from vdd reaching 90 % until out stays within
+1 mV of the steady copy's out. `signoff sim signoff/habfcg.toml startup --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, same tree, in us:
+
+| Ramp | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| R2 | -5.4 | -5.5 | -5.1 | -6.3 | -5.5 |
-| R3 | -7.0 | -7.1 | -6.4 | -6.1 | -6.6 |
-| R2, R3 and M6's drain | -8.0 | -8.8 | -9.9 | -6.7 | -7.2 |
-| M5's string (vtrim) | -10.6 | -11.7 | -12.3 | -9.0 | -9.5 |
-| M5's well | -21.2 | -17.9 | -17.5 | -26.5 | -25.5 |
-| M5's drain | -25.6 | -24.8 | -24.6 | -27.4 | -26.7 |
-| photodiode (vpd) | -25.9 | -26.8 | -26.6 | -25.6 | -24.8 |
-| follower's well | -30.1 | -27.1 | -26.2 | -34.3 | -33.3 |
-| reference lines (vg1, vcg) | -29.3 | -31.1 | -31.3 | -26.4 | -27.2 |
-| trim pins | -33.4 | -33.8 | -32.5 | -34.2 | -31.9 |
-| follower's drain | -35.6 | -36.6 | -34.8 | -35.6 | -33.8 |
-| cascode gate line | -39.8 | -43.4 | -43.8 | -34.3 | -35.1 |
-| bias | -55.1 | -55.3 | -56.4 | -53.6 | -54.1 |
+| 10 ns | 12.2 | 15.2 | 15.4 | 9.6 | 9.8 |
+| 100 us | 14.1 | 15.0 | 15.5 | 13.0 | 13.3 |
 
-| Path held quiet | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| R2, R3 and M6's drain with M5's string | -3.6 | +0.1 | +0.5 | -7.3 | -7.2 |
-| photodiode (vpd) | -1.3 | -1.8 | -1.7 | -1.2 | -1.0 |
-| M5's drain | -0.5 | -0.5 | -0.6 | -0.2 | -0.4 |
-| trim pins | -0.4 | -0.4 | -0.4 | -0.4 | -0.4 |
-| follower's drain | -0.3 | -0.3 | -0.3 | -0.3 | -0.4 |
-| M5's well | +0.8 | +0.7 | +1.0 | +0.6 | +0.5 |
-| M6's drain | +0.7 | +0.6 | +0.7 | +0.7 | +0.7 |
-| M5's string alone | +5.0 | +5.3 | +4.3 | +5.9 | +4.3 |
-| R3 alone | +7.7 | +8.7 | +8.9 | +6.6 | +6.2 |
+Every corner settles within 20 us. The string's filter does not set this time. With the former
+186 kohm and 2 pF the hand-run decks give the same figure within 0.1 us at tt and ss_hot, and
+what remains is the core's and the buffer's slow loops. The function bench at tt on the same
+tree gives 0.0011 mV of drift before the record and a 97.4 % eye.
 
-A positive entry means the path cancels part of another, so it must stay. The largest terms
-taken alone (R2, R3, the string) peak at 1 MHz, where they largely cancel each other, so the
-first table overstates them. What sets the figure at ff_hot is the core group: held quiet, it
-would take the figure down by 7 dB. The photodiode's filter is worth 1 to 2 dB and everything
-else under half a dB. Apart from M5's string, every path that the bias and the buffer
-control is now below -24 dB.
+## Supply noise and ripple
+
+The bench refers the gain from vdd to out to the input through the transimpedance at every
+frequency and prints what fills the noise row's 1.0 uA, added in power to the circuit's own
+noise at code 7 (the noisiest code). supply_noise_allowed_nv is the white density allowed from
+1 MHz to 1.2 GHz. Each ripple_*_mv is the rms of white ripple confined to one band, with the
+other bands quiet. The noise row covers 1 MHz to 1.2 GHz only, so the figure below 1 MHz
+carries the same measure down past the row's band. The IP's own transimpedance falls there,
+which is why that band allows so little. Lowest over the codes, from the results' run:
+
+| Corner | Own noise at code 7 | White, 1 MHz to 1.2 GHz | 100 kHz to 1 MHz | 1 to 10 MHz | 10 to 100 MHz | 100 MHz to 1.2 GHz |
+|---|---|---|---|---|---|---|
+| tt | 0.620 uA | 90 nV/sqrt(Hz) | 0.91 mV | 3.40 mV | 3.16 mV | 3.11 mV |
+| ss_cold | 0.525 uA | 131 nV/sqrt(Hz) | 1.21 mV | 4.69 mV | 4.24 mV | 4.57 mV |
+| ss_hot | 0.579 uA | 132 nV/sqrt(Hz) | 1.78 mV | 4.76 mV | 4.33 mV | 4.62 mV |
+| ff_cold | 0.675 uA | 61 nV/sqrt(Hz) | 0.41 mV | 2.38 mV | 2.29 mV | 2.11 mV |
+| ff_hot | 0.716 uA | 58 nV/sqrt(Hz) | 0.58 mV | 2.27 mV | 2.17 mV | 2.01 mV |
 
 ## Attempts
 
-Every attempt was run with the command above on the working tree of 2026-12-22, and the
-figure is the worst code at each corner.
+The row's band started at 1 MHz for the first four attempts, which ran the command of the
+results with --schematic on the working tree of 2026-12-22. The fifth ran on the extracted
+core with the band from 100 kHz. Worst code at each corner, in dB:
 
-| Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| 88587d5 as committed (400 kohm string, 2.1 kohm and 1 pF at vpd) | -9.5 | -11.1 | -10.9 | -8.4 | -7.6 |
-| 1: follower cascode (lvt), vpd filter 2.1 kohm and 1.4 pF (54 MHz) | -11.6 | -13.1 | -13.7 | -10.7 | -10.5 |
-| 2: string at 186 kohm, vpd filter two poles of 1.1 kohm and 1 pF (57 MHz) | -12.7 | -14.0 | -13.9 | -12.3 | -11.2 |
-| 3: vpd filter two poles of 1.1 kohm and 1.1 pF (52 MHz) | -12.8 | -14.1 | -14.0 | -12.4 | -11.3 |
-| 4: vpd filter 300 ohm, 1 pF, 700 ohm, 3 pF (51 MHz), native cascode | -12.4 | -13.5 | -13.3 | -12.1 | -10.9 |
+| Attempt | Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 88587d5 as committed (400 kohm string, 2.1 kohm and 1 pF at vpd) | from 1 MHz | -9.5 | -11.1 | -10.9 | -8.4 | -7.6 |
+| 1: follower cascode (lvt), vpd filter 2.1 kohm and 1.4 pF (54 MHz) | from 1 MHz | -11.6 | -13.1 | -13.7 | -10.7 | -10.5 |
+| 2: string at 186 kohm, vpd filter two poles of 1.1 kohm and 1 pF (57 MHz) | from 1 MHz | -12.7 | -14.0 | -13.9 | -12.3 | -11.2 |
+| 3: vpd filter two poles of 1.1 kohm and 1.1 pF (52 MHz) | from 1 MHz | -12.8 | -14.1 | -14.0 | -12.4 | -11.3 |
+| 4: vpd filter 300 ohm, 1 pF, 700 ohm, 3 pF (51 MHz), native cascode | from 1 MHz | -12.4 | -13.5 | -13.3 | -12.1 | -10.9 |
+| 4 on the extracted core (hand-run deck) | from 100 kHz | -7.05 | -6.29 | -7.12 | -7.05 | -7.69 |
+| 5: string at 56 kohm and 4 pF (0.7 MHz) | from 100 kHz | -7.98 | -7.21 | -8.10 | -7.86 | -8.55 |
 
-Attempt 1 removed most of the follower's term, and the 1 MHz edge then set the figure.
-Attempt 2 moved the string's corner to 0.43 MHz, so its residual cancels R2's term at the
-band edge, and steepened the photodiode filter, so ff_hot moved to 150 to 250 MHz. Attempt 3
-brought the photodiode's corner down to 52 MHz, which is as far as the 50 MHz floor allows.
-Attempt 4 gives up 0.4 dB for two reasons. vpd's last capacitor had to grow so that the
-photodiode keeps its signal (see the note on the photodiode's return), and a larger return
-capacitor also couples vpd's ripple more fully into in. The lvt cascode left the follower in
-triode at ss_cold (see the note on the follower's cascode), and the native device that
-replaced it isolates a little less.
+Attempt 1 removed most of the follower's term. Attempt 2 moved the string's corner to
+0.43 MHz so that its residual cancelled R2's term at 1 MHz, and steepened the photodiode
+filter. Attempt 3 brought the photodiode's corner down to the 50 MHz floor. Attempt 4 gave up
+0.4 dB to keep the photodiode's signal (see the note on the photodiode's return) and to keep
+the follower out of triode at ss_cold (see the note on the follower's cascode). On the
+extracted core the CI run of commit 43429dc gave -10.32 dB at ff_hot from 1 MHz.
 
-With the core group at -7.2 dB alone at ff_hot and about -14 dB in the middle of the band,
--12 dB at ff_hot is out of reach single-ended while tia_core stays as it is. The row stays
-open with its best figure of -10.9 dB at ff_hot. A reference output for the limiting
-amplifier, which sees the same supply terms, is the later step. Within the core, a closer
-match between the turn-on of R2's and R3's terms (the sink loop against Cy's corner) and a
-stronger R3 term at high frequency would be the places to look.
+Counting from 100 kHz, attempt 4's gain had only moved below the band: -7.1 dB at 160 kHz at
+tt. Attempt 5 raised the string's corner to 0.7 MHz, where the string cancels more of the
+core's term below 1 MHz, and gained 0.8 to 0.9 dB at every corner. From 1 MHz up it gains
+0.16 dB at ff_hot, the worst corner there, and loses at most 0.55 dB (ss_hot, to -12.6 dB).
 
-## Supply noise that keeps the noise row
-
-The noise row allows 1.0 uA rms at the input from 1 MHz to 1.2 GHz. The supply bench refers
-the gain from vdd to out to the input through the transimpedance at every frequency,
-integrates its square over the band, and prints the white supply noise density that, added
-in power to the circuit's own noise at code 7 (the noisiest code), fills the 1.0 uA
-(supply_noise_allowed_nv). The table gives the lowest value over the codes, from the same run
-as the results above.
-
-| Corner | Own noise at code 7 | Allowed supply noise density | Same, in band rms |
-|---|---|---|---|
-| tt | 0.620 uA | 89 nV/sqrt(Hz) | 3.1 mV |
-| ss_cold | 0.524 uA | 129 nV/sqrt(Hz) | 4.5 mV |
-| ss_hot | 0.578 uA | 132 nV/sqrt(Hz) | 4.6 mV |
-| ff_cold | 0.675 uA | 60 nV/sqrt(Hz) | 2.1 mV |
-| ff_hot | 0.716 uA | 58 nV/sqrt(Hz) | 2.0 mV |
-
-For the datasheet, vdd must carry at most 58 nV/sqrt(Hz) of white noise from 1 MHz to
-1.2 GHz (2.0 mV rms in band). Noise that is not white must be weighted by the gain, which
-peaks between 100 and 300 MHz.
+With the core's own term at -3 to -4 dB near 0.3 to 0.4 MHz at every corner, -12 dB from
+100 kHz is out of reach through the bias's filters, and from 1 MHz up the core group still
+limits ff_hot to about -10.4 dB. The places to look are in tia_core: the turn-on of R2's and
+R3's terms (the sink loop against Cy's corner), and a reference output for the limiting
+amplifier, which sees the same supply terms.

@@ -18,7 +18,10 @@ xr2_2 r2_2 r2_3 vss sky130_fd_pr__res_high_po_2p85 l=1.65
 xr2_3 r2_3 n3 vss sky130_fd_pr__res_high_po_2p85 l=1.65
 xs2 n2 trim2 n3 vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 nf=3 ad=1.015 as=1.015 pd=8.16 ps=8.16 $ quarter of xs0
 
-* fixed part, at the M5 gate end below the smallest switch
-xrf n3 lo vss sky130_fd_pr__res_high_po_2p85 l=6.6 $ centres the range on the extracted core
+* fixed part, at the M5 gate end
+* The fixed part is a PMOS held on, not poly. Its resistance stays put when the sheet moves,
+* which cancels the part of the sheet that the bias and R2 do not follow, so the crossing code
+* holds over the passives' corners. Its width centres the range (0.1 um wider, about 0.12 code up).
+xpf n3 vss lo vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ Ron 0.94k at tt, about 40 % of the gate resistance at the crossing
 
 .ends trim_array

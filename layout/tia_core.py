@@ -35,7 +35,7 @@ L_R2C = 34.08
 L_RD = 11.36
 L_RR = 8.26
 L_TRIM_UNIT = 1.65
-L_TRIM_FIXED = 6.6     # centres the trim on the extracted core
+W_TRIM_FIXED = 3.6     # PMOS held on as the trim's fixed part, whose width centres the range
 REPLICA_M1 = 8        # replica fingers in the middle of the M1 and M2 rows
 REPLICA_M2 = 4
 SIDE_CY = 22.0
@@ -634,26 +634,18 @@ def main():
     stack(d, x_drain5, y_drain5, "met2", "met4")
     stack(d, tap.center().x, tap.top, "li1", "met4")
 
-    # trim array beside M5: the fixed resistor next to M5, then the units side by side up to hi
-    fixed = d.device("res_high_po_2p85", l=L_TRIM_FIXED, nx=1)
+    # trim units beside M5, side by side up to hi
     units = d.device("res_high_po_2p85", l=L_TRIM_UNIT, nx=7)
-    # top heads level, so n3 joins straight across whatever length the fixed part has
-    y_top = well.bottom + 1.5 + units.bbox.bottom + max(
-        device.top_pads[0].center().y - device.bbox.bottom for device in (fixed, units))
-    fixed = fixed.place(max(well.right + 0.6, r3.ring.right + 0.6) - fixed.ring.left,
-                        y_top - fixed.top_pads[0].center().y)
-    units = units.place(fixed.ring.right + 0.7 - units.ring.left, y_top - units.top_pads[0].center().y)
+    # The 4.85 um gap leaves room in the switch row for the fixed part beyond the deep n-well's
+    # 4.5 um keep-out, and g5's track runs under the units from M5 to it.
+    units = units.place(max(well.right + 0.6, r3.ring.right + 0.6) + 4.85 - units.ring.left,
+                        well.top + 0.5 - units.bbox.bottom)
     hi, n3 = resistor_chain(d, units, first_top=True, reverse=True)
-    fixed_n3, lo = fixed.top_pads[0], fixed.bottom_pads[0]
-    d.box("met1", fixed_n3.left, n3.center().y - 0.15, n3.right, n3.center().y + 0.15)
     tops = sorted(units.top_pads, key=lambda b: b.left)
     node_n2 = (tops[3].center().x, tops[3].center().y)
     node_n1 = (tops[5].center().x, tops[5].center().y)
     y_g5 = gate5.top + 0.5
     x_g5 = reach(d, gate5, y_g5)
-    x_lo = lo.center().x
-    d.wire("met2", [(x_g5, y_g5), (x_lo, y_g5), (x_lo, lo.center().y)], 0.3)
-    stripe_via(d, lo, lo.center().y)
     x_hi = hi.right + 0.9
     stripe_via(d, hi, hi.center().y)
     d.wire("met2", [(hi.center().x, hi.center().y), (x_hi, hi.center().y)], 0.3)
@@ -697,6 +689,27 @@ def main():
         comb_drops.append((ring.center().x, ring.top - 0.085))
     for node in (node_n1, node_n2):
         stripe_via(d, db.DBox(node[0] - 0.1, node[1] - 0.5, node[0] + 0.1, node[1] + 0.5), node[1])
+
+    # Fixed part left of the smallest switch, 4.5 um clear of M5's deep n-well. Its gate goes
+    # to the units' substrate ring and its n-well to vtrim with the switches.
+    fixed = d.device("pfet_01v8", w=W_TRIM_FIXED, l=L_SHORT, nf=1)
+    x_small_left = x_small + small.bbox.left
+    fixed = fixed.place(x_small_left - 1.5 - fixed.bbox.right, switch_y)
+    lo_stripe, n3_stripe = fixed.stripes
+    y_n3 = fixed.diff.bottom + 0.3
+    y_lo = fixed.diff.top - 0.3
+    stripe_via(d, n3_stripe, y_n3)
+    d.wire("met2", [(n3_stripe.center().x, y_n3), (x_small + small.ring.left - 1.1, y_n3)], 0.3)
+    x_lo = fixed.bbox.left - 0.6
+    stripe_via(d, lo_stripe, y_lo)
+    d.wire("met2", [(x_g5, y_g5), (x_lo, y_g5), (x_lo, y_lo), (lo_stripe.center().x, y_lo)], 0.3)
+    gate_pad, top_pad = fixed.bottom_pads[0], fixed.top_pads[0]
+    d.box("met1", top_pad.left - 0.3, top_pad.bottom, top_pad.right, top_pad.top)
+    x_tie, y_tie = gate_pad.center().x, units.ring.top - 0.085
+    d.box("met1", x_tie - 0.145, y_tie - 0.145, x_tie + 0.145, gate_pad.top)
+    d.square("mcon", x_tie, y_tie, 0.17)
+    stack(d, fixed.ring.center().x, fixed.ring.top - 0.085, "li1", "met4")
+    comb_drops.append((fixed.ring.center().x, fixed.ring.top - 0.085))
 
     # reference current and the mirrors that feed M1's gate replica, above the sink filter
     nfet = d.device("nfet_01v8", w=W_MI, l=L_MIRROR, nf=NF_MI)

@@ -20,7 +20,8 @@ rtrim0 trimdrive trim0 1k
 
 * The part enters test mode, so the tester's block starts at tout's mission-mode level.
 xpd vpd 0 in drive photodiode
-vdrive drive 0 pwl(0 0 {step} 0 {step + 50p} 20)
+* the tester's 50 ps edge (20 to 80 %) as the ramp it implies
+vdrive drive 0 pwl(0 0 {step} 0 {step + 83.3p} 20)
 vten tendrive 0 pwl(0 0 {entry} 0 {entry + 1n} {vdd})
 rten tendrive ten 1k
 xdut vdd 0 in out trim2 trim1 trim0 ten tout vpd habfcg

@@ -19,7 +19,8 @@ SEED = 52
 
 
 def edge_name(edge):
-    return f"{1e12 * edge:.0f}ps"
+    # named by the 20 to 80 % rise time, as testers quote it, though the ramp is longer
+    return f"{1e12 * edge * trim.RAMP_SHARE_20_80:.0f}ps"
 
 
 def main():

@@ -7,6 +7,10 @@ class MeasurementError(ValueError):
     """The waveform cannot give the figure asked for."""
 
 
+class RecordSpanError(MeasurementError):
+    """A record's time span is not that of a step, as when its times are in the wrong unit."""
+
+
 def _checked(x, y, name):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -38,11 +42,21 @@ LOCATE_WIDTH = 100e-12
 FIT_HALF_WIDTH = 80e-12
 FIT_DEGREE = 4
 
+# Step records span a few nanoseconds (5 ns in production trim). A record whose times are
+# in the wrong unit, nanoseconds read as seconds say, would ask for terabytes of grid, so
+# the span is checked before the grid is made.
+SHORTEST_SPAN = 2 * FIT_HALF_WIDTH
+LONGEST_SPAN = 1e-6
+
 
 def uniform(time, value):
     """The record resampled linearly onto GRID from its first time point."""
     time, value = _checked(time, value, "uniform")
-    count = int(np.floor((time[-1] - time[0]) / GRID + 1e-6)) + 1
+    span = time[-1] - time[0]
+    if not SHORTEST_SPAN <= span <= LONGEST_SPAN:
+        raise RecordSpanError(f"uniform: the record spans {span:.3g} s, where a step record spans "
+                              f"{SHORTEST_SPAN:.3g} to {LONGEST_SPAN:.3g} s; are its times in another unit?")
+    count = int(np.floor(span / GRID + 1e-6)) + 1
     grid = time[0] + GRID * np.arange(count)
     return grid, np.interp(grid, time, value)
 

@@ -111,13 +111,13 @@ class NoisyTester:
 
 
 def sample_edge(seed):
-    """A stimulus edge drawn evenly within its tolerance, fixed by seed."""
+    """A stimulus ramp (0 to 100 %) drawn evenly within its tolerance, fixed by seed."""
     offset = generator(seed, EDGE_STREAM).uniform(-1, 1)
     return trim.STEP_EDGE + trim.STEP_EDGE_TOLERANCE * offset
 
 
 def edges():
-    """The nominal edge and both ends of its tolerance."""
+    """The nominal ramp (0 to 100 %) and both ends of its tolerance."""
     return trim.STEP_EDGE - trim.STEP_EDGE_TOLERANCE, trim.STEP_EDGE, trim.STEP_EDGE + trim.STEP_EDGE_TOLERANCE
 
 

@@ -12,14 +12,13 @@ from . import measure, spice
 # reading, at tt and a 1.0 pF tester, of a part whose overshoot at out is exactly TARGET,
 # taken between codes 3 and 4 (path_target_pct of the trim bench).
 # TARGET is held under the lowest target that the peaking budget allows with the tester's
-# noise, 9.2 % at ff_cold (target_limit_noisy_pct). The fixed segment of the string (xrf)
-# then sets where the codes fall. Mismatch spreads the kept code with a sigma of about 0.9
-# code at the ss test conditions, so a nominal ss part must sit about 0.8 of the way from
-# code 3 to code 4 for the 3 sigma range to stay within 0.5 to 6.5. The nearest code's path
-# reading then lies at least 0.43 point from PATH_TARGET at tt, ss and ff. Trim bench on the
-# extracted core with xrf at 6.6 um, working tree of 2026-12-22.
+# noise, 9.4 % at ff_cold (target_limit_noisy_pct). The string's fixed part (xpf, a PMOS
+# held on) then sets where the codes fall, and its width puts the crossing near code 3.5 at
+# every corner and at the crossings of process and passives, so that the nearest codes read
+# well clear of the target. Trim bench on the extracted core with xpf 3.6 um wide, working
+# tree of 2026-12-22.
 TARGET = 0.081
-PATH_TARGET = 0.0787
+PATH_TARGET = 0.0801
 
 # Test conditions: a part keeps the code it got on the tester.
 TEST_VDD = 1.8
@@ -37,17 +36,33 @@ STEP_HIGH_UA = 20
 
 CODES = range(8)
 
-# Tester and stimulus, as the datasheet quotes them. The edge is the time from 0 to 100 %
-# of a linear ramp. The tester's noise (V rms) is referred to its 50 ohm input and is white
-# up to its bandwidth, where its front end is taken as flat. The circuit's own noise at
-# the tester is counted up to the same bandwidth. Every code's reading averages AVERAGES
-# steps, enough to keep the noise's share of the peaking budget under about 0.1 dB (the
-# trim bench's peaking_noise_db). At 20 us a step that is at most 0.66 s for eight codes.
-STEP_EDGE = 50e-12
-STEP_EDGE_TOLERANCE = 15e-12
+# Tester and stimulus, as the datasheet quotes them. Testers quote the edge from 20 to 80 %
+# (RISE_TIME), and the decks drive the linear ramp that gives it, 0 to 100 % in RISE_TIME
+# / 0.6. STEP_EDGE and its tolerance are that ramp, and every deck and bench takes them.
+# The tester's noise (V rms) is referred to its 50 ohm input and is white up to its
+# bandwidth, where its front end is taken as flat. The circuit's own noise at the tester
+# is counted up to the same bandwidth.
+RISE_TIME = 50e-12
+RISE_TIME_TOLERANCE = 15e-12
+RAMP_SHARE_20_80 = 0.6
+STEP_EDGE = RISE_TIME / RAMP_SHARE_20_80
+STEP_EDGE_TOLERANCE = RISE_TIME_TOLERANCE / RAMP_SHARE_20_80
 TESTER_NOISE = 0.3e-3
 TESTER_BANDWIDTH = 8e9
-AVERAGES = 4096
+
+# Steps averaged at each code, the fewest power of two that keeps the peaking budget at
+# ff_cold with room for the spread estimate's own scatter (1.13 dB at 1024, 1.19 dB at 512)
+# and the code distance at every edge. Eight codes at STEP_SPACING take 0.16 s a part.
+AVERAGES = 1024
+
+# steps at 20 us or more apart, so each starts settled
+STEP_SPACING = 20e-6
+
+# The tester's DC block charges to tout's idle level (about 1.7 V) while ten is low, and
+# only the path's sink pulls it down once ten rises. The first step therefore waits
+# ENTRY_WAIT for a block of ENTRY_BLOCK, and longer in proportion for a larger block.
+ENTRY_WAIT = 400e-6
+ENTRY_BLOCK = 100e-9
 
 # The noise density at the tester is taken at this code, with the drive at the step's top
 NOISE_CODE = 4

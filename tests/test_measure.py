@@ -436,6 +436,19 @@ def test_garbled_peak_records_fail():
         measure.overshoot(time[:20], clean[:20], 0.5e-9, 1e-9)
 
 
+def test_record_in_the_wrong_time_unit_is_refused_before_resampling():
+    # a 5 ns step whose times were written in nanoseconds and read as seconds would ask
+    # for 2.5e12 grid points
+    time, clean, _ = noisy_step(0.6, 0, 0)
+    with pytest.raises(measure.RecordSpanError, match="another unit"):
+        measure.uniform(time * 1e9, clean)
+    with pytest.raises(measure.RecordSpanError):
+        measure.overshoot(time * 1e9, clean, 0.5, 1)
+    with pytest.raises(measure.RecordSpanError):
+        measure.uniform(time * 1e-9, clean)
+    assert issubclass(measure.RecordSpanError, MeasurementError)
+
+
 def test_distinct_times_drops_a_repeated_point_and_keeps_its_last_value():
     time, value = spice.distinct_times([0, 1, 1, 2], [5, 6, 7, 8])
     assert list(time) == [0, 1, 2]

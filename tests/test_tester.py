@@ -102,13 +102,33 @@ def test_noisy_reader_repeats_with_its_seed_and_code():
     assert read(time, value, 3) == pytest.approx(expected, abs=0.01)
 
 
+def test_noisy_tester_refuses_a_record_in_nanoseconds():
+    time, value = step_record()
+    noisy = tester.NoisyTester(np.array([1e6, 8e9]), np.array([3e-9, 3e-9]), averages=256)
+    with pytest.raises(measure.RecordSpanError):
+        noisy.reader(12)(time * 1e9, value, 3)
+
+
 def test_sample_edge_stays_within_its_tolerance():
     sampled = [tester.sample_edge(seed) for seed in range(200)]
     assert min(sampled) >= trim.STEP_EDGE - trim.STEP_EDGE_TOLERANCE
     assert max(sampled) <= trim.STEP_EDGE + trim.STEP_EDGE_TOLERANCE
     assert max(sampled) - min(sampled) > 1.6 * trim.STEP_EDGE_TOLERANCE
     assert tester.sample_edge(5) == tester.sample_edge(5)
-    assert tester.edges() == pytest.approx((35e-12, 50e-12, 65e-12))
+    ramps = tester.edges()
+    assert [trim.RAMP_SHARE_20_80 * ramp for ramp in ramps] == pytest.approx([35e-12, 50e-12, 65e-12])
+
+
+def test_edge_is_the_ramp_of_the_quoted_rise_time():
+    # a linear ramp passes 20 to 80 % in 0.6 of its length: 50 ps quoted is an 83 ps ramp
+    assert trim.STEP_EDGE == pytest.approx(83.33e-12, rel=1e-4)
+    assert trim.STEP_EDGE_TOLERANCE == pytest.approx(25e-12)
+    time = np.linspace(0, 2 * trim.STEP_EDGE, 20001)
+    ramp = np.clip(time / trim.STEP_EDGE, 0, 1)
+    rise = np.interp(0.8, ramp[ramp < 1], time[ramp < 1]) - np.interp(0.2, ramp[ramp < 1], time[ramp < 1])
+    assert rise == pytest.approx(trim.RISE_TIME, rel=1e-3)
+    assert f"{{{trim.STEP_TIME:g}+edge}}" in trim.step_drive()[1]
+    assert trim.step_drive()[0] == f".param edge={trim.STEP_EDGE:g}"
 
 
 # trials

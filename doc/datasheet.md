@@ -54,9 +54,38 @@ cascode whose gate is filtered off vdd.
 | trim2, trim1, trim0 | input | trim code, code = 4·trim2 + 2·trim1 + trim0; a high pin adds its segment of M5's gate resistance; code 4 is the untrimmed code |
 | ten | input | test enable; high turns the test path on |
 | tout | output | test pad; carries out to a tester while ten is high; floats near 1.7 V while ten is low |
-| vpd | output | the photodiode's return (its cathode); filtered off vdd on chip, about 25 mV below vdd; the photodiode returns here and nowhere else |
+| vpd | output | the photodiode's cathode and its only return, filtered off vdd on chip, about 25 mV below vdd |
 
 The trim pins and ten are CMOS levels (0 V or vdd), driven through 1 kΩ in every testbench.
+
+### Photodiode return
+
+The photodiode must return to vpd and to nothing else. Returned to vdd, it couples the
+supply straight into in through its own capacitance, and the step and the supply gain both
+suffer. We ran the supply and trim benches at tt with the photodiode's return moved from
+vpd to vdd, both on the working tree of 2026-12-22, and compared them with the same benches
+as wired:
+
+| Figure at tt | Returned to vpd | Returned to vdd |
+|---|---|---|
+| gain from vdd to out, 1 MHz to 1.2 GHz, code 3 | −12.5 dB | +3.7 dB (at 1.2 GHz) |
+| peaking at code 3 | 0.33 dB | 0.77 dB |
+| overshoot at out, code 3 | 6.43 % | 10.21 % |
+| code kept by production trim | 3 | 1 |
+
+Every code's overshoot at out rose by 3.6 to 4.0 points, so production trim kept a code two
+steps lower. A part must therefore be trimmed with the photodiode returned as it will be in
+use.
+
+vpd falls with the average photocurrent, because the current flows through the return
+filter's 1 kΩ. It drops 0.83 V per mA at ff and 1.16 V per mA at ss_hot, while in rises by
+only about 20 mV up to 0.6 mA. At 1.62 V and 10 µA, in sits at 0.25 to 0.34 V and vpd at
+1.593 to 1.601 V. The photodiode keeps at least 0.5 V of reverse bias at 1.62 V while the
+average photocurrent stays at or below 0.67 mA, the limit at ss_hot (0.75 mA at ss_cold,
+0.78 mA at tt, above 0.8 mA at ff). These figures come from a DC sweep of the photocurrent
+from 0 to 0.8 mA at code 3 on the dc bench's deck at 1.62 V, at tt and at ss and ff at both
+temperatures, on the working tree of 2026-12-22, and count the 20 Ω of the photodiode and
+its bond wires.
 
 ## Operating conditions
 
@@ -173,27 +202,45 @@ band). Noise that is not white must be weighted by the gain above, which peaks b
 A part keeps the code it gets on the tester, so the trim runs at 1.8 V and 27 °C. The
 tester raises ten, which connects out to tout through the test path, and waits before the
 first step, because its DC block has charged to tout's idle level (about 1.7 V) and only
-the path's sink pulls it down: 400 µs for a block of 100 nF, and ten times as long for
-1 µF. It then applies photocurrent steps and averages them at each code. The overshoot is
-(peak − final)/(final − initial), with the final level taken over the last nanosecond of a
-5 ns record and the peak read from a quartic fitted to the averaged record over 80 ps
-either side of its highest point. A raw maximum would read high on a noisy record.
+the path's sink pulls it down. The wait grows with the block, so a 1 µF block needs ten
+times the wait in the table. The tester then applies photocurrent steps and averages them
+at each code. The overshoot is (peak − final)/(final − initial), with the final level
+taken over the end of the record and the peak read from a quartic fitted to the averaged
+record over 80 ps either side of its highest point. A raw maximum would read high on a
+noisy record.
 
 | Constant | Value |
 |---|---|
-| step | 0 to 20 µA photocurrent, a linear ramp of 50 ± 15 ps from 0 to 100 % |
-| step spacing | 20 µs or more, so that each step starts settled |
-| target at out, the reference the path's target is taken from | 8.1 % |
-| steps averaged at each code | 4096 |
+| step | 0 to 20 µA photocurrent |
+| stimulus edge, 20 to 80 % | 50 ± 15 ps |
+| record | 5 ns with the step at 0.5 ns, final level over the last 1 ns |
+| step spacing | 20 µs or more |
+| wait after ten rises | 400 µs for a 100 nF DC block |
+| steps averaged at each code | 1024 |
 | tester noise | 0.3 mV rms at its 50 Ω input, white to 8 GHz |
-| target through the path | 7.87 % |
-| test time | at most 0.66 s a part (eight codes of 4096 steps at 20 µs) |
+| target at out | 8.1 % |
+| target through the path | 8.01 % |
+| test time | 0.16 s a part (8 codes of 1024 steps at 20 µs) |
+
+The edge is given from 20 to 80 %, as testers quote it. The benches drive the linear ramp
+with that edge, which takes 1/0.6 of it from 0 to 100 %, so 50 ± 15 ps is a ramp of
+83 ± 25 ps. A slower edge reads less overshoot. In the trim bench at tt (working tree of
+2026-12-22), driving the 83 ps ramp in place of a 50 ps one lowered every code's reading by
+0.17 to 0.29 point at out and 0.12 to 0.26 point through the path, and code 3 was kept with
+either.
+
+The step spacing lets each step start settled, and the test time follows from it and the
+number of averages. That number is the fewest power of two that keeps the peaking of a 3σ
+part at ff_cold, with the reading's noise, within 1.2 dB (1.13 dB, where 512 averages give
+1.19 dB, too close to call against the scatter of the estimate), and keeps every noisy
+trial within one code of the noiseless code at every edge. The runs are in the note on the
+number of averages.
 
 The codes are scanned upward from 0. The last code whose overshoot through the path is at
-most 7.87 % is kept, and the scan stops at the first code above it. The part fails trim
-(trim_ok = 0) when code 0 is already above the target, or when code 7 is kept with its
-overshoot more than its own step (from code 6) under the target. The tester then drops ten
-and sets the kept code at the trim pins.
+most the target through the path is kept, and the scan stops at the first code above it.
+The part fails trim (trim_ok = 0) when code 0 is already above the target, or when code 7
+is kept with its overshoot more than its own step (from code 6) under the target. The
+tester then drops ten and sets the kept code at the trim pins.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -287,7 +334,7 @@ same corner. At tt, in the CI run of commit 43429dc, it finds:
 | noise, white part and corner of the f² part | 17.5 pA/√Hz, 4.0 GHz |
 
 Its bandwidth lies within 6.1 % of the transistors' at every code and corner. Its
-production trim reads its steps through the same tester with 4096 averages and its own
+production trim reads its steps through the same tester, with as many averages and its own
 noise, and keeps the transistors' code at every corner.
 
 ## Curves

@@ -15,6 +15,7 @@ is at most 3.5 %, and the model keeps code 3, as the transistors do.
 
 The margin is thin. The model's code 4 reads 8.11 % at ff_cold against the 8.1 % target, so
 the model still reads the overshoot about 0.7 point below the transistors there (8.82 %). At
-tt it reads 8.83 % against 9.20 %. The remaining gap lies in the output stage, whose gate
-string the model takes as a single resistor, and it is the first place to look if the
-model's code drifts from the transistors' again.
+tt it reads 8.83 % against 9.20 %. We have not traced where the rest of the gap comes from.
+The gate string, which the model takes as a single resistor while the drawn string carries
+its switches' and the fixed PMOS's capacitance, is the first place to look if the model's
+code drifts from the transistors' again.

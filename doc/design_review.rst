@@ -593,6 +593,76 @@ by hand.
      - LVS of signoff/tia_core.toml (vtrim and vdd are separate nets in the drawn core); the
        note on the supply paths
 
+Review of the trim and supply work
+----------------------------------
+
+One reviewer who had no part in the work read the netlists, benches, notes and CI logs of
+the trim and supply work and ran its own decks on the CI's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 54
+     - The trim's centre moves with the passives, which the locked corners never pair the
+       other way with the process. At test conditions ss with low resistors and capacitors
+       crossed the target at code 5.55, and ff with high ones at 3.10, so a slow part with
+       low resistors could run out of codes under mismatch.
+     - high
+     - The string's fixed part is a PMOS held on, whose resistance follows the transistors
+       and not the sheet. The needed gate resistance rises only as about the square root of
+       the sheet, so a fixed part of about half the total holds the crossing near code 3.5
+       at every corner and at both pairings. Each passive's share is in the note on the
+       trim over the passives, and the crossing table was run again.
+     - rows trim_code_passives, peaking_passives and bandwidth_passives of
+       signoff/habfcg_passives.toml (30 samples at ss_cold_low_rc and ff_hot_high_rc); the
+       crossing table
+   * - 55
+     - The supply gain was bought at the band's 1 MHz edge. Below it the IP still passes
+       signal, and at tt the gain from vdd to out was -7.1 dB at 160 kHz.
+     - medium
+     - The supply bench sweeps from 10 kHz and the row counts from 100 kHz. vtrim's corner
+       moved up to 0.7 MHz, which gains about 1 dB below 1 MHz. A lower corner loses the
+       cancellation of the core's own term, which peaks near 0.3 MHz, so the row stays open
+       single-ended. The datasheet gives the gain and the allowed ripple by band.
+     - row supply_rejection (pending); the note on the supply paths; the datasheet
+   * - 56
+     - The datasheet described the part before vpd, so a board wired from it would return
+       the photodiode to vdd, and a tester following it would use too few averages and the
+       wrong target.
+     - high
+     - vpd is in the pin table as the photodiode's only return, with what a return to vdd
+       costs and the largest photocurrent at 1.62 V. The procedure's constants are taken
+       from prodtest.
+     - tests/test_datasheet.py
+   * - 57
+     - No bench had vpd's own bond wire, which every assembled part has, and it raises the
+       overshoot by about half a point at tt.
+     - medium
+     - The bench photodiode returns through vpd's 1 nH wire and 60 fF pad in every bench and
+       in the model, and the trim is centred with it.
+     - every bench; model rows
+   * - 58
+     - 4096 averages cost 0.66 s a part, and the edge was 0 to 100 % in prodtest while
+       testers quote 20 to 80 %.
+     - medium
+     - prodtest gives the edge as 50 +/- 15 ps from 20 to 80 % and drives the ramp it
+       implies (83 +/- 25 ps). After the re-centring 1024 averages (0.16 s a part) keep the
+       peaking budget and the code-distance row at every edge.
+     - trim and trim_trials benches; row trim_code_distance; the note on the number of
+       averages
+   * - 59
+     - A step record in the wrong time unit made the resampling ask for terabytes and crash.
+     - low
+     - prodtest refuses a record whose span is not that of a step, with its own error,
+       before it builds the grid.
+     - tests/test_measure.py and tests/test_tester.py
+
 Where the built design departs from the reviewed plan
 -----------------------------------------------------
 
@@ -611,8 +681,10 @@ rows named in the tables above or in the README:
 - The well junctions of M5 and the follower stand as capacitors of the kit's pw2dn figure,
   scaled by its process factor, because the kit's element stalls transients (case 36).
 - The replicas of M1 and M2 are four times larger (120 uA into M1's replica), to cut the
-  trim's spread under mismatch, and the trim string has a fixed segment at M5's gate end
-  that centres it on the extracted core (6.6 um since M5 was redrawn, case 45).
+  trim's spread under mismatch, and the trim string has a fixed part at M5's gate end
+  that centres it on the extracted core. The fixed part was 6.6 um of poly after M5 was
+  redrawn (case 45) and is now a PMOS held on, 3.6 um wide, so that the crossing holds over
+  the passives (case 54).
 - habfcg has two more pins, ten and tout, for the test path (cases 35 and 39 to 43).
 - habfcg has one more pin, vpd, the photodiode's filtered return, and tia_core a port vtrim
   for the trim string's filtered rail (case 44).

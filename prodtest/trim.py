@@ -12,11 +12,11 @@ from . import measure, spice
 # reading, at tt and a 1.0 pF tester, of a part whose overshoot at out is exactly TARGET,
 # taken between codes 3 and 4 (path_target_pct of the trim bench).
 # TARGET is held under the lowest target that the peaking budget allows with the tester's
-# noise, 9.4 % at ff_cold (target_limit_noisy_pct). The string's fixed part (xpf, a PMOS
-# held on) then sets where the codes fall, and its width puts the crossing near code 3.5 at
-# every corner and at the crossings of process and passives, so that the nearest codes read
-# well clear of the target. Trim bench on the extracted core with xpf 3.6 um wide, working
-# tree of 2026-12-22.
+# noise, 8.5 % at ff_cold with 1024 averages (target_limit_noisy_pct). The string's fixed
+# part (xpf, a PMOS held on) then sets where the codes fall, and its width puts the
+# crossing near code 3.5 at every corner and at the crossings of process and passives, so
+# that the nearest codes read well clear of the target. Trim bench on the extracted core
+# with xpf 3.6 um wide, CI run of commit 9fdb423.
 TARGET = 0.081
 PATH_TARGET = 0.0801
 

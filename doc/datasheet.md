@@ -3,7 +3,7 @@
 habfcg is the transimpedance front end of the optical receiver of a 1.25 Gb/s link, in
 SKY130 at 1.8 V. It takes the current of a 200 fF photodiode, bonded through 1 nH onto a
 60 fF pad, and drives the limiting amplifier's 150 fF input with 57 to 61 dBΩ and 1.9 to
-3.4 GHz of bandwidth after trim. The core is a feedforward common-gate TIA after
+3.5 GHz of bandwidth after trim. The core is a feedforward common-gate TIA after
 "Feedforward common-gate transimpedance amplifier circuit based on a CMOS active inductor
 in parallel" (Infrared and Laser Engineering, 2022, Sections 1 and 2). Its two common-source stages are loaded by lvt
 NMOS active inductors, and the gate resistor of the output inductor (M5) is a 3-bit
@@ -25,7 +25,7 @@ own pin, vpd, which the IP filters off the supply.
        M4 sink (gate from x, filtered)
        |
       vss        bias: beta multiplier with start-up, reference currents to the core and buffer,
-                 vtrim (186 kΩ and 2 pF off vdd) and vpd (the photodiode's return, two RC sections off vdd)
+                 vtrim (56 kΩ and 4 pF off vdd) and vpd (the photodiode's return, two RC sections off vdd)
 
        out ---- switch (ten) ---- pfet pre-driver ---- lvt follower ---- tout (test pad)
 ```
@@ -38,7 +38,7 @@ zero sits below the pole, and with it the peaking. Every DC level is set from gr
 sits near 0.33 V and out near 0.66 V at every corner.
 
 Two rails inside the IP keep the supply away from the signal. M5's gate string carries no DC
-current and hangs from vtrim, 186 kΩ and 2 pF off vdd. The photodiode returns through vpd,
+current and hangs from vtrim, 56 kΩ and 4 pF off vdd. The photodiode returns through vpd,
 which bias feeds from vdd through 300 Ω and 1 pF, then 700 Ω and 3 pF, each capacitor to vss
 (a 51 MHz corner). vpd sits about 25 mV below vdd. The follower's drain sits under a native
 cascode whose gate is filtered off vdd.
@@ -102,16 +102,19 @@ its bond wires.
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 43429dc. There
-`signoff run signoff/tia_core.toml` ended in SIGNOFF PASS and `signoff run
-signoff/habfcg.toml` in SIGNOFF OPEN: 35 of 36 rows met, both faults caught, and the
-project's supply-rejection row missed (it stands in signoff/pending). Only SIGNOFF PASS is
+Every figure below comes from `bash .ci/run` on a clean clone of commit 9fdb423. There
+`signoff run signoff/tia_core.toml` ended in SIGNOFF PASS, `signoff run
+signoff/habfcg.toml` in SIGNOFF OPEN (35 of 36 rows met, both faults caught, and the
+project's supply-rejection row missed, which stands in signoff/pending), and `signoff run
+signoff/habfcg_passives.toml` in SIGNOFF PASS. Only SIGNOFF PASS is
 signed off, so habfcg is not signed off while that row is open. Stretch rows are printed
 and gate nothing. The corners are tt (1.8 V, 27 °C), ss at 1.62 V with high R and C at −40
 and 85 °C, and ff at 1.98 V with low R and C at −40 and 85 °C. Min and Max are over the five
 corners, or over the 3σ bounds of 30 fixed-seed mismatch samples where the row says so.
-After-trim figures are taken at the code that production trim keeps, code 3 at tt and at
-both ss corners and code 4 at both ff corners.
+After-trim figures are taken at the code that production trim keeps, code 3 at every
+corner. The rows marked "process and passives" run at ss, −40 °C and 1.62 V with low R and
+C, and at ff, 85 °C and 1.98 V with high R and C, the two pairings that the corners above
+leave out.
 
 The Source column names what carries the figure. "Extracted" means that tia_core is
 simulated from its extracted layout (capacitance only) with the bias, buffer and test path
@@ -120,82 +123,94 @@ from their schematics, "schematic" that the figure rests on a block that has no 
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| transimpedance at 10 MHz | every code | 56.8 dBΩ | 59.1 dBΩ | 60.7 dBΩ | ≥ 52 | extracted |
-| transimpedance at 10 MHz | lowest code, 3σ | 55.9 dBΩ | 58.3 dBΩ | 61.4 dBΩ | ≥ 52 | extracted |
-| −3 dB bandwidth | after trim | 1.87 GHz | 2.46 GHz | 3.38 GHz | ≥ 1.2 (stretch 1.6) | extracted |
-| −3 dB bandwidth | after the noisy trim, 3σ at ss_hot and ff_cold | 1.72 GHz | | 3.77 GHz | ≥ 1.2 | extracted |
-| peaking | after trim | 0.08 dB | 0.24 dB | 0.79 dB | ≤ 1.5 | extracted |
-| peaking | after the noisy trim, 3σ at ss_hot and ff_cold | 0 dB | | 1.04 dB | ≤ 1.5 | extracted |
-| peaking | untrimmed code 4 | 0.29 dB | 0.53 dB | 0.79 dB | reported | extracted |
-| input-referred noise, 1 MHz to 1.2 GHz | after trim | 0.527 µA | 0.622 µA | 0.722 µA | ≤ 1.0 | extracted |
-| input-referred noise, 1 MHz to 1.2 GHz | code 7, 3σ | 0.515 µA | | 0.740 µA | ≤ 1.0 | extracted |
+| transimpedance at 10 MHz | every code | 56.8 dBΩ | 59.0 dBΩ | 60.7 dBΩ | ≥ 52 | extracted |
+| transimpedance at 10 MHz | lowest code, 3σ | 55.7 dBΩ | 58.1 dBΩ | 61.2 dBΩ | ≥ 52 | extracted |
+| −3 dB bandwidth | after trim | 1.91 GHz | 2.52 GHz | 3.46 GHz | ≥ 1.2 (stretch 1.6) | extracted |
+| −3 dB bandwidth | after the noisy trim, 3σ at ss_hot and ff_cold | 1.73 GHz | | 4.23 GHz | ≥ 1.2 | extracted |
+| −3 dB bandwidth | after the noisy trim, 3σ, process and passives | 2.11 GHz | | 3.19 GHz | ≥ 1.2 | extracted |
+| peaking | after trim | 0.29 dB | 0.42 dB | 0.62 dB | ≤ 1.5 | extracted |
+| peaking | after the noisy trim, 3σ at ss_hot and ff_cold | 0.11 dB | | 0.99 dB | ≤ 1.5 | extracted |
+| peaking | after the noisy trim, 3σ, process and passives | 0.11 dB | | 0.96 dB | ≤ 1.5 | extracted |
+| peaking | untrimmed code 4 | 0.52 dB | 0.70 dB | 0.97 dB | reported | extracted |
+| input-referred noise, 1 MHz to 1.2 GHz | after trim | 0.524 µA | 0.618 µA | 0.714 µA | ≤ 1.0 | extracted |
+| input-referred noise, 1 MHz to 1.2 GHz | code 7, 3σ | 0.517 µA | | 0.735 µA | ≤ 1.0 | extracted |
 | output DC level | every code | 0.638 V | 0.655 V | 0.688 V | 0.3 to 1.1 | schematic buffer |
-| output DC level | every code, 3σ | 0.618 V | | 0.711 V | 0.3 to 1.1 | schematic buffer |
+| output DC level | every code, 3σ | 0.617 V | | 0.710 V | 0.3 to 1.1 | schematic buffer |
 | output DC level | test mode, code 4 | 0.638 V | 0.655 V | 0.688 V | 0.3 to 1.1 | schematic buffer |
-| x − in (M2's drain-source voltage) | 3σ | 0.494 V | | 0.735 V | ≥ 0.25 | extracted |
+| x − in (M2's drain-source voltage) | 3σ | 0.499 V | | 0.733 V | ≥ 0.25 | extracted |
 | supply power | mission mode | | 4.13 mW | | ≤ 10 at tt | extracted and schematic |
 | supply power | test mode | | 7.44 mW | | ≤ 10 at tt | extracted and schematic |
-| gain from vdd to out, 1 MHz to 1.2 GHz | every code | −14.05 dB | −12.05 dB | −10.32 dB | ≤ −12, missed | extracted |
-| eye opening, whole circuit from power-up | PRBS7, 20 µA, 1.25 Gb/s | 96.3 % | 97.3 % | 97.9 % | ≥ 85 | extracted |
+| gain from vdd to out, 100 kHz to 1.2 GHz | every code | −8.57 dB | −7.98 dB | −7.21 dB | ≤ −12, missed | extracted |
+| eye opening, whole circuit from power-up | PRBS7, 20 µA, 1.25 Gb/s | 96.3 % | 97.4 % | 97.7 % | ≥ 85 | extracted |
 | drift of out before the eye record | 400 ns | 0 mV | 0.001 mV | 0.027 mV | ≤ 0.5 | extracted |
-| phase margin, FCG loop | every code | 82.0° | 82.0° | 89.2° | ≥ 45 | extracted |
+| phase margin, FCG loop | every code | 81.9° | 81.9° | 89.1° | ≥ 45 | extracted |
 | phase margin, sink loop | | 86.9° | 87.8° | 89.9° | ≥ 45 | extracted |
 | phase margin, buffer's level loop | | 81.0° | 82.3° | 84.7° | ≥ 45 | schematic buffer |
-| start-up, reference within 1 % | 10 ns and 100 µs ramps | 0 µs | 0.14 µs | 0.35 µs | ≤ 5 | schematic bias |
+| start-up, reference within 1 % | 10 ns and 100 µs ramps | 0 µs | 0.73 µs | 0.98 µs | ≤ 5 | schematic bias |
 | reference after the ramp over its steady value | both ramps | 1.000 | 1.000 | 1.000 | 0.98 to 1.02 | schematic bias |
-| kept trim code | noisy trim, 3σ at ss_hot and ff_cold | 1.36 | | 6.04 | 0.5 to 6.5 | extracted |
+| out within 1 mV of its final level after a supply ramp | 10 ns and 100 µs ramps | 9.6 µs | 12.2 µs | 15.5 µs | reported | schematic bias and buffer |
+| kept trim code | noisy trim, 3σ at ss_hot and ff_cold | 0.89 | | 4.78 | 0.5 to 6.5 | extracted |
+| kept trim code | noisy trim, 3σ, process and passives | 1.15 | | 4.99 | 0.5 to 6.5 | extracted |
 | code through the test path − code at out | 0.7, 1.0, 1.3 pF, at test conditions | 0 | 0 | 0 | 0 | extracted and schematic |
 | largest code distance of a noisy trial | 1000 trials at each of 35, 50 and 65 ps, at test conditions | 0 | 1 | 1 | ≤ 1 | extracted and schematic |
 | test path's current, mission mode | | 0.006 nA | 0.07 nA | 5.1 nA | ≤ 1 µA | schematic test path |
 | test path's load on out, mission mode | 1 GHz | 4.06 fF | 4.44 fF | 4.79 fF | ≤ 20 | schematic test path |
 | shift of out by the test path, mission mode | | 0 mV | 0 mV | 0 mV | ≤ 10 | schematic test path |
-| change of out's overshoot when the path turns on | code 4, test conditions | 0.12 pt | 0.13 pt | 0.15 pt | ≤ 0.5 | extracted and schematic |
+| change of out's overshoot when the path turns on | code 4, test conditions | 0.14 pt | 0.14 pt | 0.15 pt | ≤ 0.5 | extracted and schematic |
 | step at the tester over the step at out | code 4, 1.0 pF, test conditions | 0.246 | 0.261 | 0.269 | ≥ 0.2 | extracted and schematic |
-| first step after ten rises, against a settled part | 400 µs wait, 100 nF block | | 0.009 % | | ≤ 1 | extracted and schematic |
-| model bandwidth against the transistors | every code | 0.32 % | 4.9 % at code 3 | 6.1 % | ≤ 10 | model |
-| model eye opening | PRBS7, 20 µA, 1016 bits, noise | 65.3 % | 72.8 % | 79.1 % | ≥ 60 (stretch) | model |
+| first step after ten rises, against a settled part | 400 µs wait, 100 nF block | | 0.015 % | | ≤ 1 | extracted and schematic |
+| model bandwidth against the transistors | every code | 0.05 % | 4.4 % at code 3 | 6.4 % | ≤ 10 | model |
+| model eye opening | PRBS7, 20 µA, 1016 bits, noise | 67.4 % | 72.9 % | 78.9 % | ≥ 60 (stretch) | model |
 | model transimpedance at 10 MHz | every code | 56.7 dBΩ | 58.9 dBΩ | 60.5 dBΩ | ≥ 52 | model |
 | model's trim code − transistors' trim code | | 0 | 0 | 0 | 0 | model |
 
 Where a row says 3σ, Typ is left out, because the figure is the mean less or plus three
 standard deviations of the samples at each corner, and Min and Max are the lowest and
 highest of those bounds. For the transimpedance at 3σ, Typ gives the lower bound at tt. The
-lower bound of the peaking after the noisy trim falls below zero at ss_hot (−0.06 dB) and is
-shown as 0. The mismatch rows of the trim run at ss_hot (the lowest bandwidth) and ff_cold
-(the largest peaking step) only, because 30 samples at every corner would exceed CI's time.
+mismatch rows of the trim run at ss_hot (the lowest bandwidth) and ff_cold (the largest
+peaking step) among the locked corners, because 30 samples at every corner would exceed
+CI's time, and at the two pairings of process and passives. The kept code's lower bound at
+ss_hot, 0.89, is the closest of these figures to its limit.
 
 ## Supply
 
 The supply bench puts AC on vdd with the photocurrent held at 10 µA DC and vpd bonded
-through its own 1 nH wire and 60 fF pad. The largest gain from vdd to out between 1 MHz and
-1.2 GHz, in the CI run of commit 43429dc, is:
+through its own 1 nH wire and 60 fF pad. The largest gain from vdd to out over the trim
+codes, by band, in the CI run of commit 9fdb423, is:
 
-| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| every code (worst, code 7) | −12.05 dB | −13.49 dB | −13.33 dB | −11.40 dB | −10.32 dB |
-| at the kept code | −12.53 dB | −13.61 dB | −13.45 dB | −12.55 dB | −11.35 dB |
-| where the worst lies | 830 MHz | 130 MHz | 140 MHz | 1.15 GHz | 1.04 GHz |
+| 100 kHz to 1 MHz | −8.0 dB | −7.2 dB | −8.1 dB | −7.9 dB | −8.6 dB |
+| 1 to 10 MHz | −11.8 dB | −13.5 dB | −12.6 dB | −11.9 dB | −10.4 dB |
+| 10 to 100 MHz | −12.8 dB | −13.8 dB | −13.6 dB | −12.7 dB | −11.4 dB |
+| 100 MHz to 1.2 GHz | −12.1 dB | −13.5 dB | −13.3 dB | −11.5 dB | −10.4 dB |
+| where the worst lies | 139 kHz | 121 kHz | 106 kHz | 184 kHz | 160 kHz |
 
-The project's limit of −12 dB at every corner is missed at ff_cold and ff_hot. What is left
-is mostly the core's own R2, R3 and M6 group, and R2 cannot be filtered, so the reference
-output of the limiting amplifier's work is the step that closes it.
+The project's limit of −12 dB from 100 kHz to 1.2 GHz is missed at every corner, and the
+worst point lies between 100 and 200 kHz. There the core's slow loops leave R2's and R3's
+terms uncancelled, and M5's filtered gate string cancels only part of them. From 1 MHz up
+the limit is missed at tt by 0.2 dB and at both ff corners. The codes differ by at most
+0.02 dB below 1 MHz and by up to 0.9 dB above 100 MHz, where code 7 is the worst.
 
 Supply noise adds to the input-referred noise through this gain and the transimpedance. The
-supply bench prints the white noise density on vdd from 1 MHz to 1.2 GHz that, added in
-power to the circuit's own noise at code 7 (the noisiest code), fills the noise row's
-1.0 µA. The lowest over the codes:
+table gives the supply noise that, added in power to the circuit's own noise at code 7 (the
+noisiest code), fills the noise row's 1.0 µA. It lists the white density from 1 MHz to
+1.2 GHz and, for each band, the rms of white ripple confined to that band with the others
+quiet. Values are the lowest over the codes, from the same run.
 
-| Corner | Own noise at code 7 | Allowed supply noise | In band rms |
-|---|---|---|---|
-| tt | 0.622 µA | 88 nV/√Hz | 3.0 mV |
-| ss_cold | 0.526 µA | 128 nV/√Hz | 4.4 mV |
-| ss_hot | 0.581 µA | 130 nV/√Hz | 4.5 mV |
-| ff_cold | 0.678 µA | 60 nV/√Hz | 2.1 mV |
-| ff_hot | 0.718 µA | 57 nV/√Hz | 2.0 mV |
+| Corner | Own noise at code 7 | White, 1 MHz to 1.2 GHz | 100 kHz to 1 MHz | 1 to 10 MHz | 10 to 100 MHz | 100 MHz to 1.2 GHz |
+|---|---|---|---|---|---|---|
+| tt | 0.620 µA | 90 nV/√Hz | 0.91 mV | 3.40 mV | 3.16 mV | 3.11 mV |
+| ss_cold | 0.525 µA | 131 nV/√Hz | 1.21 mV | 4.69 mV | 4.24 mV | 4.57 mV |
+| ss_hot | 0.579 µA | 132 nV/√Hz | 1.78 mV | 4.76 mV | 4.33 mV | 4.62 mV |
+| ff_cold | 0.675 µA | 61 nV/√Hz | 0.41 mV | 2.38 mV | 2.29 mV | 2.11 mV |
+| ff_hot | 0.716 µA | 58 nV/√Hz | 0.58 mV | 2.27 mV | 2.17 mV | 2.01 mV |
 
-So vdd may carry at most 57 nV/√Hz of white noise from 1 MHz to 1.2 GHz (2.0 mV rms in
-band). Noise that is not white must be weighted by the gain above, which peaks between
-100 MHz and 1.2 GHz.
+So vdd may carry at most 58 nV/√Hz of white noise from 1 MHz to 1.2 GHz (2.0 mV rms in
+band). Ripple confined to one band may reach 2.3 mV rms from 1 to 10 MHz, 2.2 mV from 10 to
+100 MHz and 2.0 mV from 100 MHz to 1.2 GHz. The noise row does not cover 100 kHz to 1 MHz.
+The 0.41 mV given there carries the same measure below the row's band, and it is small
+because the IP's own transimpedance falls there while the supply gain does not.
 
 ## Production trim and the test path
 
@@ -244,18 +259,19 @@ tester then drops ten and sets the kept code at the trim pins.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| overshoot at out, tt (%) | 0.77 | 2.62 | 4.56 | 6.18 | 8.59 | 10.15 | 11.94 | 13.33 |
-| overshoot through the path, tt, 1.0 pF (%) | 0.88 | 2.67 | 4.52 | 6.15 | 8.30 | 9.91 | 11.69 | 13.13 |
+| overshoot at out, tt (%) | 1.90 | 3.63 | 5.44 | 6.89 | 9.20 | 10.56 | 12.10 | 13.30 |
+| overshoot through the path, tt, 1.0 pF (%) | 1.91 | 3.64 | 5.41 | 6.91 | 9.01 | 10.44 | 12.00 | 13.25 |
 
 The target through the path is the path's reading, at tt with a 1.0 pF tester, of a part
 whose overshoot at out is exactly 8.1 %. The figures here and in the table above come from
-the CI run of commit 43429dc. At tt, ss_cold and ff_cold, with testers of 0.7 to 1.3 pF,
-the kept code reads at most 7.40 % through the path and the next code at least 8.23 %. The
-circuit's own noise at the tester is 0.21 to 0.23 mV rms, and after 4096 averages a code's
-reading has a standard deviation of 0.13 to 0.15 point. In 1000 seeded trials at each edge
-no part kept a code two or more from the noiseless reading's code, and at most 0.7 % kept a
-neighbour. The target keeps the peaking of a 3σ part, with the reading's noise, within
-1.2 dB at every corner (1.02 dB at ff_cold, the highest).
+the CI run of commit 9fdb423. At tt, ss_cold and ff_cold, with testers of 0.7 to 1.3 pF,
+the kept code reads at most 6.91 % through the path and the next code at least 8.53 %. The
+circuit's own noise at the tester is 0.21 to 0.22 mV rms, and after 1024 averages a code's
+reading has a standard deviation of 0.25 to 0.30 point. In 1000 seeded trials at each edge
+no part kept a code two or more from the noiseless reading's code. At most 13.8 % kept a
+neighbour (ff_cold with the slowest edge, where code 4 reads 0.61 point above the target).
+The target keeps the peaking of a 3σ part, with the reading's noise, within 1.2 dB at every
+corner (1.13 dB at ff_cold, the highest).
 
 The test path (test_buffer) reaches out through an 8 µm nmos switch. A 30 µm pfet follower
 with a 570 Ω load lifts the level, and a 150 µm lvt follower with a 570 Ω sink drives the

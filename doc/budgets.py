@@ -208,7 +208,7 @@ def document(runs, commit):
         "# Gain and noise budgets",
         "",
         "The budgets split the transimpedance and the input-referred noise of habfcg at code "
-        f"{KEPT_CODE}, the code that production trim keeps at tt and ss (ff parts keep code 4), among the "
+        f"{KEPT_CODE}, the code that production trim keeps at every corner, among the "
         "stages and devices of the front end, with the bench photodiode and the 150 fF load of the limiting "
         "amplifier.",
         "",

@@ -40,46 +40,48 @@ run of commit 43429dc.
 The photodiode returns through its own pin vpd, which bias feeds from vdd through two RC
 sections to vss (300 Ω and 1 pF, then 700 Ω and 3 pF, a 51 MHz corner), so that the supply
 does not reach in through the photodiode's 200 fF. vpd sits about 25 mV below vdd. M5's
-gate string hangs from vtrim, 186 kΩ and 2 pF off vdd. The string carries no DC current, so
+gate string hangs from vtrim, 56 kΩ and 4 pF off vdd. The string carries no DC current, so
 the filter costs no headroom.
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit 43429dc
+Every figure below was made by `bash .ci/run` on a clean clone of commit 9fdb423
 (2026-12-22) with an empty HOME. `signoff run signoff/tia_core.toml` ended in SIGNOFF PASS,
-and `signoff run signoff/habfcg.toml` in SIGNOFF OPEN with 35 of 36 rows met and both
-faults caught. The one open row is the project's supply-rejection row, which stands in
-signoff/pending (see "Supply" below). Only SIGNOFF PASS is signed off, so habfcg is not
-signed off while that row is open. In every bench tia_core is simulated from its extracted
-layout (capacitance only, with the part of M5's well junction that Magic misses added at o),
-while bias, buffer and test_buffer are simulated from their schematics. signoff's table
-calls such a run "on the schematic" because three of the four blocks have no layout. The
-Source column says which block carries the figure. Rows marked stretch gate nothing.
+`signoff run signoff/habfcg.toml` in SIGNOFF OPEN with 35 of 36 rows met and both faults
+caught, and `signoff run signoff/habfcg_passives.toml` in SIGNOFF PASS. The one open row is
+the project's supply-rejection row, which stands in signoff/pending (see "Supply" below).
+Only SIGNOFF PASS is signed off, so habfcg is not signed off while that row is open. In
+every bench tia_core is simulated from its extracted layout (capacitance only, with the part
+of M5's well junction that Magic misses added at o), while bias, buffer and test_buffer are
+simulated from their schematics. signoff's table calls such a run "on the schematic" because
+three of the four blocks have no layout. The Source column says which block carries the
+figure. Rows marked stretch gate nothing.
 
 | Row | Limit | tt | Worst of five corners | Source |
 |---|---|---|---|---|
-| transimpedance at 10 MHz, every code | ≥ 52 dBΩ | 59.1 dBΩ | 56.8 dBΩ (ff_cold) | extracted core |
-| bandwidth after trim | ≥ 1.2 GHz | 2.46 GHz | 1.87 GHz (ss_hot) | extracted core |
-| bandwidth after trim (stretch) | ≥ 1.6 GHz | 2.46 GHz | 1.87 GHz (ss_hot) | extracted core |
-| peaking after trim | ≤ 1.5 dB | 0.24 dB | 0.79 dB (ff_cold) | extracted core |
-| peaking at the untrimmed code 4 (reported) | none | 0.53 dB | 0.79 dB (ff_cold) | extracted core |
-| input-referred noise, 1 MHz to 1.2 GHz, after trim | ≤ 1.0 µA | 0.622 µA | 0.722 µA (ff_hot) | extracted core |
+| transimpedance at 10 MHz, every code | ≥ 52 dBΩ | 59.0 dBΩ | 56.8 dBΩ (ff_cold) | extracted core |
+| bandwidth after trim | ≥ 1.2 GHz | 2.52 GHz | 1.91 GHz (ss_hot) | extracted core |
+| bandwidth after trim (stretch) | ≥ 1.6 GHz | 2.52 GHz | 1.91 GHz (ss_hot) | extracted core |
+| peaking after trim | ≤ 1.5 dB | 0.42 dB | 0.62 dB (ff_cold) | extracted core |
+| peaking at the untrimmed code 4 (reported) | none | 0.70 dB | 0.97 dB (ff_cold) | extracted core |
+| input-referred noise, 1 MHz to 1.2 GHz, after trim | ≤ 1.0 µA | 0.618 µA | 0.714 µA (ff_hot) | extracted core |
 | output DC level, every code | 0.3 to 1.1 V | 0.655 V | 0.638 to 0.688 V | schematic buffer |
-| output level, lowest and highest over codes, 3σ of 30 samples | 0.3 to 1.1 V | 0.634 to 0.678 V | 0.618 to 0.711 V | schematic buffer |
+| output level, lowest and highest over codes, 3σ of 30 samples | 0.3 to 1.1 V | 0.634 to 0.677 V | 0.617 to 0.710 V | schematic buffer |
 | power | ≤ 10 mW (tt) | 4.13 mW | | extracted core, schematic bias, buffer and test path |
-| eye opening, whole circuit from power-up (typical) | ≥ 85 % | 97.3 % | | whole circuit |
-| eye opening, whole circuit from power-up | ≥ 85 % | 97.3 % | 96.3 % (ff_cold) | whole circuit |
-| phase margin of the FCG loop, every code | ≥ 45° | 82.0° | 82.0° (tt) | extracted core |
-| start-up, 10 ns and 100 µs ramps | ≤ 5 µs | 0.14 µs | 0.35 µs (ss_cold, 10 ns) | schematic bias |
-| model bandwidth against the transistors, every code | ≤ 10 % | 4.9 % | 6.1 % (ss_hot) | model |
-| model eye opening (stretch) | ≥ 60 % | 72.8 % | 65.3 % (ff_hot) | model |
-| gain from vdd to out, 1 MHz to 1.2 GHz, every code (project row, open) | ≤ −12 dB | −12.05 dB | −10.32 dB (ff_hot) | extracted core |
+| eye opening, whole circuit from power-up (typical) | ≥ 85 % | 97.4 % | | whole circuit |
+| eye opening, whole circuit from power-up | ≥ 85 % | 97.4 % | 96.3 % (ff_cold) | whole circuit |
+| phase margin of the FCG loop, every code | ≥ 45° | 81.9° | 81.9° (tt) | extracted core |
+| start-up, 10 ns and 100 µs ramps | ≤ 5 µs | 0.73 µs | 0.98 µs (ss_hot, 10 ns) | schematic bias |
+| model bandwidth against the transistors, every code | ≤ 10 % | 4.9 % | 6.4 % (ss_hot) | model |
+| model eye opening (stretch) | ≥ 60 % | 72.9 % | 67.4 % (ff_hot) | model |
+| gain from vdd to out, 100 kHz to 1.2 GHz, every code (project row, open) | ≤ −12 dB | −7.98 dB | −7.21 dB (ss_cold) | extracted core |
 
 The project's own rows, the mismatch runs and the test path's rows are in the datasheet's
-results table. Production trim keeps code 3 at tt and at both ss corners and code 4 at both
-ff corners, through the test path as at out. At tt the DC levels are in = 0.33 V,
-x − in = 0.61 V and o − in = 0.67 V. The plots below come from `make plots` on commit
-43429dc (doc/plots.py draws the first four from the tt runs of the trim and function
+results table. Production trim keeps code 3 at every corner, through the test path as at
+out. At tt the DC levels are in = 0.33 V, x − in = 0.61 V and o − in = 0.67 V. The start-up
+row reads higher than in earlier runs because its bench used to misread the time (see the
+note on the start-up bench's comparison). The plots below come from `make plots` on commit
+PLOTCOMMIT (doc/plots.py draws the first four from the tt runs of the trim and function
 benches and from the noise budget's runs, and layout/plot.py draws the layout).
 
 ![Transimpedance at every code, tt](doc/transimpedance_tt.png)
@@ -93,70 +95,78 @@ habfcg holds no logic (the trim code and ten are set at pins by the tester), so 
 ### Supply
 
 The supply bench (benches/supply.spice) puts AC on vdd with the photocurrent held at 10 µA
-and prints the largest gain from vdd to out between 1 MHz and 1.2 GHz at every code. vpd has
-its own 1 nH bond wire and 60 fF pad in this bench. The project row asks for −12 dB or less
-at every corner, and it is not met. In the CI run of commit 43429dc the worst code (code 7)
-reaches −10.32 dB at ff_hot and −11.40 dB at ff_cold, near 1 GHz, while tt, ss_cold and
-ss_hot hold −12.05 dB or less. The datasheet gives every corner at the kept code and the
-supply noise that the noise row allows.
+and sweeps from 10 kHz. At every code it prints the largest gain from vdd to out between
+100 kHz and 1.2 GHz, the largest gain in four bands and the supply ripple that the noise row
+allows in each band. The project row asks for −12 dB or less at every corner, and it is not
+met. In the CI run of commit 9fdb423 the worst point lies between 100 and 190 kHz at every
+corner, at −7.21 dB (ss_cold) to −8.57 dB (ff_hot). From 1 MHz up the gain is −11.8 dB at
+tt and −10.4 dB at ff_hot. The datasheet gives every band and corner.
 
-Before the quiet rails the output followed the supply with a gain near 1 (+4.4 dB at ff_hot
-near 1 GHz). What is left is mostly the core's own R2, R3 and M6 group, which alone gives
-−7.2 dB at ff_hot, and R2 carries 0.4 to 0.55 mA and cannot be filtered. Four recorded
-attempts (doc/notes/supply-paths.md) did not reach −12 dB single-ended, so the row stays in
+Below 1 MHz the core's own term (R2, R3 and M6, turned on with different phase by the sink
+loop and Cy's corner) peaks at −3 to −4 dB near 0.3 to 0.4 MHz. M5's filtered string
+cancels part of it, and vtrim's corner now sits at 0.7 MHz (56 kΩ, 4 pF), where it cancels
+most. No filter on vtrim does better than about −7.6 dB at ss_cold. Five recorded attempts
+(doc/notes/supply-paths.md) did not reach −12 dB single-ended, so the row stays in
 signoff/pending with its best figure until the limiting amplifier's reference output is
 built.
 
+### Trim over process and passives
+
+The locked corners pair slow transistors with high resistors and capacitors and fast ones
+with low. The other two pairings moved the trim's centre by about two codes, because the
+gate resistance that meets the target rises only as about the square root of the sheet
+(see the note on the trim over the passives). The string's fixed part is therefore a PMOS
+held on (xpf, 3.6 µm), whose resistance follows the transistors and not the sheet, and the
+crossing sits near code 3.5 at every corner and at both pairings. signoff/habfcg_passives.toml
+runs the lean mismatch trim (30 samples, the noisy tester) at ss, −40 °C and 1.62 V with low
+R and C (ss_cold_low_rc) and at ff, 85 °C and 1.98 V with high R and C (ff_hot_high_rc),
+with the trim at test conditions and the after-trim figures at the corner's own supply and
+temperature. In the CI run of commit 9fdb423 the kept code stays within 1.15 to 4.99 at 3σ,
+peaking at or under 0.96 dB and bandwidth at or over 2.11 GHz.
+
 ### Crossings
 
-`make crossings` runs the dc, startup, trim, slow-loop and observation benches at the five
-crossings of the specification's ranges that the locked corners leave out (ss at −40 °C with
-low R and C, ff at 85 °C with high R and C, ff at 85 °C and 1.62 V, ss at −40 °C and 1.98 V,
-ff at −40 °C and 1.62 V with high R and C), from crossings/habfcg_crossings.toml, outside CI.
-The table in doc/notes/crossings.md was made on commit 9c01a19 from a fresh clone with
-`make crossings JOBS=6` (2.0 minutes on 8 cores). Every row was met at every crossing
-without mismatch, and none came within 0.2 dB of a limit. The highest peaking after trim
-was 0.53 dB, at ss, −40 °C and 1.98 V, and the code through the test path equalled the
-code at out at every crossing. The kept code moves with the passives, though: code 5 at ss
-with low R and C and code 3 at ff with high R and C, against 3 and 4 at the locked corners.
-Those two crossings are not run under mismatch, and a slow part with low resistors has
-less room at the top of the range.
+`make crossings` runs the dc, startup, trim, slow-loop and observation benches without
+mismatch at the five crossings of the specification's ranges that the locked corners leave
+out (ss at −40 °C with low R and C, ff at 85 °C with high R and C, ff at 85 °C and 1.62 V,
+ss at −40 °C and 1.98 V, ff at −40 °C and 1.62 V with high R and C), from
+crossings/habfcg_crossings.toml, outside CI. The table in doc/notes/crossings.md was made on
+commit 3e99e47 with `make crossings JOBS=6`. Every row was met at every crossing, and none
+came within 0.2 dB of a limit. The highest peaking after trim was 0.56 dB, at ss, −40 °C
+and 1.98 V. Production trim kept code 3 at every crossing, and the code through the test
+path equalled the code at out.
 
 ### CPU time
 
-The CI run of commit 43429dc took 38.6 CPU minutes (37.2 user and 1.4 system) and 6.3
-minutes on 8 cores. Each ngspice run uses one thread, so the times of its run folder give
-its CPU time. Summed over that run:
+The CI run of commit 9fdb423 took 50.6 CPU minutes (48.9 user and 1.7 system) and 7.9
+minutes on 8 cores. Each ngspice run uses one thread, so the span of file times in its run
+folder gives its CPU time. Summed over that run:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dc | 155 | 7.0 |
-| trim_lean | 60 | 6.6 |
-| ac | 155 | 4.8 |
-| model | 5, and 5 for its fault | 3.9 and 3.2 |
-| function | 5 | 3.4 |
-| trim_trials | 3 | 1.7 |
+| dc | 155 | 7.9 |
+| trim_lean, locked corners | 60 | 7.3 |
+| ac | 155 | 6.2 |
+| trim_lean, process and passives | 60 | 5.8 |
+| model | 5, and 5 for its fault | 4.9 and 3.3 |
+| function | 5 | 4.2 |
+| noise | 150 | 1.8 |
+| trim_trials | 3 | 1.8 |
 | trim | 5 | 1.6 |
-| noise | 150 | 1.4 |
-| startup | 10, and 10 for its fault | 1.1 and 1.0 |
+| startup | 10, and 10 for its fault | 1.5 and 1.1 |
 | observation | 3 | 1.1 |
-| the other seven benches | 27 | 1.0 |
+| the other seven benches | 27 | 1.3 |
 
 The step transients of production trim dominate the trim, lean trim, trials, observation,
-model and function benches. They run at a 4 ps maximum step, which reads at most 0.011 point
-above a 1 ps step at codes 3 and 4 at tt, ss_hot and ff_cold in 30 % of its time, and
-the function and model benches step only as far as the trim rule asks. Run alone on this
-machine before and after that change (commits 8ccede3 and 43429dc), one lean trim run at
-ff_cold fell from 12.4 to 8.4 s, the trim bench at tt from 30 to 21 s, the function bench
-from 45 to 37 s and the model bench from 52 to 45 s, with the same codes and after-trim
-figures. The review of commit 8ccede3 recorded 93 CPU minutes and 15.1 minutes for its CI
-run, which was not repeated on this machine, so the two totals are not compared here.
+model and function benches. They run at a 4 ps maximum step, and the function and model
+benches step only as far as the trim rule asks. The earlier CI run of commit 43429dc took
+38.6 CPU minutes, before the passives' configuration was added.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command that CI runs: unit tests, the layout, the open items, then `signoff run` on signoff/tia_core.toml and signoff/habfcg.toml |
+| `make check` | the test command that CI runs: unit tests, the layout, the open items, then `signoff run` on signoff/tia_core.toml, signoff/habfcg.toml and signoff/habfcg_passives.toml |
 | `make layout` | draws build/gds/tia_core.gds with layout/tia_core.py |
 | `make sim` | the whole circuit at tt from power-up: production trim, then a PRBS7 eye; prints the kept code, the output level and the eye opening; draws the core first when its GDS is missing |
 | `make crossings` | the crossing runs, written to doc/notes/crossings.md |
@@ -207,7 +217,7 @@ script wires them with explicit paths. Matched groups sit in rows with their rep
 middle and dummies at the ends, M5 has its own deep n-well beside M1's drains, the trim units
 are drawn alike side by side, and the long filter and bias resistors are straight segments
 in series, and in runs on a track across each of the three device rows. The cell is
-115.9 × 105.4 µm (12,211 µm², layout of commit 43429dc). signoff/tia_core.toml checks it with
+115.9 × 105.4 µm (12,211 µm², layout of commit 9fdb423). signoff/tia_core.toml checks it with
 both DRC decks, matches it against circuits/tia_core.spice, extracts its capacitance and
 holds one row on the core alone.
 
@@ -255,7 +265,9 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 code = 4·trim2 + 2·trim1 + trim0, and code 4 is the untrimmed code. A high pin opens its
 PMOS switch and adds its segment, so the gate resistance of M5 rises with the code. A fixed
-segment (xrf, 6.6 µm of res_high_po_2p85) at M5's gate end sets where the range sits.
+part at M5's gate end sets where the range sits. It is a PMOS held on (xpf, 3.6 µm wide,
+about 0.94 kΩ at tt), not poly, so that its share of the gate resistance follows the
+transistors and not the sheet and the crossing holds over the passives' corners.
 
 The trim runs at test conditions, that is the corner's process and passives at 1.8 V and
 27 °C, because a part keeps the code it got on the tester. A photocurrent step from 0 to
@@ -272,35 +284,41 @@ asks.
 
 The tester is part of the procedure. Its constants (targets, step and edge, averages, tester
 noise and bandwidth) are set once, in prodtest/trim.py, and the datasheet's production-trim
-section lists them with the wait and the test time a part. The rule at out (TARGET, 8.1 %)
-is the reference that the path's target (PATH_TARGET, 7.87 %) is taken from, and the
-model's trim uses it. The peak is read from a quartic fitted to the averaged record over
-80 ps either side of its highest point, which noise does not bias (prodtest/measure.py). In
-the trim bench of the CI run of commit 43429dc the circuit's own noise at the tester is
-0.21 to 0.23 mV rms, and after averaging the reading of a code has a standard deviation of
-0.13 to 0.15 point, where a code moves the reading by about 2 points.
+section lists them with the wait and the test time a part. The edge is given from 20 to
+80 %, as testers quote it (50 ± 15 ps), and the benches drive the linear ramp it implies
+(83 ± 25 ps). Each code's reading averages 1024 steps, 0.16 s a part (see the note on the
+number of averages). The rule at out (TARGET, 8.1 %) is the reference that the path's
+target (PATH_TARGET, 8.01 %) is taken from, and the model's trim uses it. The peak is read from a quartic fitted to the averaged record over
+80 ps either side of its highest point, which noise does not bias (prodtest/measure.py), and
+a record whose time span is not that of a step (times in nanoseconds read as seconds) is
+refused with its own error. In the trim bench of the CI run of commit 9fdb423 the circuit's
+own noise at the tester is 0.21 to 0.22 mV rms, and after averaging the reading of a code
+has a standard deviation of 0.25 to 0.30 point, where a code moves the reading by about
+2 points.
 
 The path target is the path's reading, at tt with a 1.0 pF tester, of a part whose
-overshoot at out is exactly 8.1 % (path_target_pct of the trim bench, 7.85 to 7.87 % over
-the corners). In the CI run of commit 43429dc the kept code reads at most 7.40 % through
-the path and the next code at least 8.23 % at tt, ss_cold and ff_cold with testers of 0.7
+overshoot at out is exactly 8.1 % (path_target_pct of the trim bench, 7.96 to 8.01 % over
+the corners). In the CI run of commit 9fdb423 the kept code reads at most 6.91 % through
+the path and the next code at least 8.53 % at tt, ss_cold and ff_cold with testers of 0.7
 to 1.3 pF, so the code through the path equals the code at out with every tester. At tt
-code 3 reads 6.18 % at out and code 4 8.59 %.
+code 3 reads 6.89 % at out and code 4 9.20 %.
 
 Under mismatch the trimmed parts spread evenly over the one code step below the peaking of a
 part trimmed exactly to the target, so their mean plus 3σ is that peaking plus 0.37 of the
 step's peaking. With three standard deviations of the reading's noise on top, that must stay
 at or below 1.2 dB at every corner. The trim bench prints the sum (peaking_budget_db) and the
-highest target that keeps it (target_limit_noisy_pct). In the CI run of commit 43429dc the sum
-is 0.63 dB at tt, 0.48 and 0.35 dB at ss_cold and ss_hot, and 1.02 and 0.66 dB at ff_cold
-and ff_hot, and the highest target is 9.2 % at ff_cold and 11.9 % or more elsewhere. The
-lean trim bench trims each of 30 mismatch samples at ss_hot and ff_cold through the tester's
-noise at an edge drawn within its tolerance. At 3σ the kept code stays within 1.36 to 6.04,
-the peaking under 1.04 dB and the bandwidth above 1.72 GHz. The trials bench runs the
-procedure 1000 times at each end of the edge's tolerance and at its middle, at tt, ss_cold
-and ff_cold. No trial keeps a code two or more from the noiseless procedure's, and at most
-0.7 % keep a neighbour (ff_cold, 35 ps edge). The sink loop droops the step by about 1 %
-within the 5 ns window and the target includes it.
+highest target that keeps it (target_limit_noisy_pct). In the CI run of commit 9fdb423 the
+sum is 0.78 dB at tt, 0.79 and 0.59 dB at ss_cold and ss_hot, and 1.13 and 0.75 dB at
+ff_cold and ff_hot, and the highest target is 8.5 % at ff_cold and 11.4 % or more
+elsewhere. The lean trim bench trims each of 30 mismatch samples at ss_hot and ff_cold, and
+at the two pairings of process and passives, through the tester's noise at an edge drawn
+within its tolerance. At 3σ the kept code stays within 0.89 to 4.99, the peaking under
+0.99 dB and the bandwidth above 1.72 GHz. The lowest bound, 0.89 at ss_hot, is 0.39 code
+from the row's limit. The trials bench runs the procedure 1000 times at each end of the
+edge's tolerance and at its middle, at tt, ss_cold and ff_cold. No trial keeps a code two
+or more from the noiseless procedure's, and at most 13.8 % keep a neighbour (ff_cold, the
+slowest edge, where code 4 reads 0.61 point above the path's target). The sink loop droops
+the step by about 1 % within the 5 ns window and the target includes it.
 
 ## Test path
 
@@ -308,7 +326,7 @@ test_buffer carries out to the pad tout while ten is high. An nmos switch (8 µm
 to a 30 µm pfet follower with a 570 Ω load, which lifts the level by its gate-source voltage,
 and a 150 µm lvt follower with a 570 Ω sink drives the pad. Every current runs through a
 switch on ten, so in mission mode the path draws only leakage (5 nA at ff_hot), hangs 4.1
-to 4.8 fF on out and leaves out's level where it was (CI run of commit 43429dc, as the rest
+to 4.8 fF on out and leaves out's level where it was (CI run of commit 9fdb423, as the rest
 of this paragraph). In test mode the IP draws 7.44 mW at
 tt, the path reads the step at about a quarter of its size at the tester's 50 Ω, and out's
 own overshoot moves by at most 0.15 point at test conditions.
@@ -321,8 +339,8 @@ test_entry_wait).
 ## Model
 
 model/habfcg_model.sv is a real-number SystemVerilog model (Icarus Verilog) of the front end
-with its bench photodiode and vpd's return filter. It integrates the photodiode, bond wire
-and input node with Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries
+with its bench photodiode, both bond wires and vpd's return filter. It integrates the
+photodiode, bond wires and input node with Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries
 the x and y poles, then M5's stage with the corrected impedance
 (1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and its gate resistance per code, the buffer
 pole and the output level. Input-referred noise comes from seeded random numbers shaped like
@@ -330,7 +348,7 @@ the transistors' .noise density (white plus a part rising with f²) over the mod
 bandwidth. The model bench (benches/model.py) runs block benches on the transistors at the
 corner, with the loop opened at y and yc, fits the parameters (model/fit.py), runs the model
 and compares its noiseless bandwidth with the transistors' at all eight codes. Its own
-production trim reads the model's steps through prodtest's tester with 4096 averages and
+production trim reads the model's steps through prodtest's tester with the same averages and
 the model's own noise, with the rule of prodtest/trim.py and the target at out. The model
 has no test path, so the tester's own noise is left out there. model/habfcg_model_tb.sv
 checks the model against a known pole, a known zero and pole pair and the DC level at every
@@ -342,9 +360,9 @@ benches/photodiode.spice holds the bench's photodiode: a current source with 200
 10 µS and 20 Ω, returned to vpd, behind a 1 nH bond wire with a Q of 30 at 1.2 GHz
 (0.251 Ω) and a 60 fF pad. Its photocurrent is a drive voltage in microamperes (10 µA DC by
 default, replaced by a step or a PRBS). Note that the 10 µS shunt also carries about 15 µA
-of DC into in, since in sits about 1.4 V below vpd. Every bench ties the photodiode's
-return straight to vpd, and only the supply bench adds vpd's own 1 nH bond wire and 60 fF
-pad. The same file holds the limiting amplifier's 150 fF input and the tester's input at
+of DC into in, since in sits about 1.4 V below vpd. The photodiode returns to vpd through
+vpd's own 1 nH bond wire and 60 fF pad in every bench, as on every assembled part, and the
+trim is centred with it in place. The same file holds the limiting amplifier's 150 fF input and the tester's input at
 tout: a probe and pad of 1.0 pF (0.7 to 1.3 pF in the observation bench), AC-coupled through
 100 nF into 50 Ω. Every bench drives ten through 1 kΩ, low unless the bench is in test mode,
 like the trim pins.

@@ -283,7 +283,7 @@ most 0.12 point between a 0.7 pF and a 1.3 pF tester at the kept code.
 ## Gain budget
 
 The budget splits the transimpedance at 10 MHz, at code 3, on the extracted core (doc/budgets.md,
-written by `make budgets` from runs on commit 43429dc). The share is the part of the
+written by `make budgets` from runs on commit a60a6c2, whose circuits are those of 9fdb423). The share is the part of the
 photocurrent that M1 carries into o, and the impedance at o is set by M1 and M5 (about
 1/gm5).
 
@@ -294,9 +294,9 @@ photocurrent that M1 carries into o, and the impedance at o is set by M1 and M5 
 | y gain, v(y)/v(x) | −1.35 | −1.43 |
 | coupling into M1's gate, v(yg)/v(y) | 0.962 | 0.958 |
 | share through M1 into o | 0.808 | 0.818 |
-| impedance at o (M1 and M5) | 1247 Ω | 988 Ω |
+| impedance at o (M1 and M5) | 1240 Ω | 981 Ω |
 | buffer into 150 fF, v(out)/v(o) | 0.890 | 0.859 |
-| transimpedance, product of the last three | 59.05 dBΩ | 56.83 dBΩ |
+| transimpedance, product of the last three | 59.00 dBΩ | 56.78 dBΩ |
 
 The product agrees with the ac bench within 0.0001 dB at both corners.
 
@@ -305,22 +305,22 @@ The product agrees with the ac bench within 0.0001 dB at both corners.
 The budget splits the input-referred noise from 1 MHz to 1.2 GHz at code 3 by device group,
 from .noise at tt and at ff_hot, the noisiest corner. Per-device figures need the devices'
 names, which the extraction renumbers, so the budget runs on the schematic of the core. The
-extracted core's totals at code 3 are 0.622 µA at tt and 0.719 µA at ff_hot, within
+extracted core's totals at code 3 are 0.618 µA at tt and 0.714 µA at ff_hot, within
 0.001 µA of the schematic's.
 
 | Group | tt | share | ff_hot | share |
 |---|---|---|---|---|
-| M4 (sink) | 0.506 µA | 66 % | 0.588 µA | 67 % |
-| M5 and trim_array | 0.292 µA | 22 % | 0.327 µA | 21 % |
-| M2 and R2 | 0.128 µA | 4 % | 0.147 µA | 4 % |
-| M1 and M3 | 0.106 µA | 3 % | 0.118 µA | 3 % |
-| buffer | 0.098 µA | 3 % | 0.117 µA | 3 % |
+| M4 (sink) | 0.504 µA | 67 % | 0.586 µA | 67 % |
+| M5 and trim_array | 0.286 µA | 21 % | 0.321 µA | 20 % |
+| M2 and R2 | 0.128 µA | 4 % | 0.146 µA | 4 % |
+| M1 and M3 | 0.105 µA | 3 % | 0.117 µA | 3 % |
+| buffer | 0.098 µA | 3 % | 0.116 µA | 3 % |
 | bias lines, filters and replicas | 0.066 µA | 1 % | 0.098 µA | 2 % |
-| M6 and R3 | 0.063 µA | 1 % | 0.068 µA | 1 % |
-| bias block | 0.023 µA | 0 % | 0.032 µA | 0 % |
+| M6 and R3 | 0.063 µA | 1 % | 0.067 µA | 1 % |
+| bias block | 0.021 µA | 0 % | 0.029 µA | 0 % |
 | test path (off) | 0.000 µA | 0 % | 0.000 µA | 0 % |
 | bench photodiode and pin drives | 0.022 µA | 0 % | 0.024 µA | 0 % |
-| total | 0.623 µA | | 0.720 µA | |
+| total | 0.619 µA | | 0.715 µA | |
 
 The sink dominates, and about half of each sink finger's noise is flicker noise, which is
 why the density in the plot below falls steeply up to about 100 MHz. The bias block's
@@ -329,27 +329,27 @@ share includes the string's and vpd's filters.
 ## Model
 
 model/habfcg_model.sv is a real-number SystemVerilog model for integrators. It integrates
-the photodiode, bond wire, vpd's return filter and input node with
+the photodiode, both bond wires, vpd's return filter and input node with
 Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries the x and y poles,
 then M5's stage with the impedance (1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and the gate
 resistance R of each code, then the buffer pole and the output level. Input-referred noise
 is added to the photocurrent from seeded random numbers shaped like the transistors' .noise
 density. The model bench takes every parameter from block benches on the transistors at the
-same corner. At tt, in the CI run of commit 43429dc, it finds:
+same corner. At tt, in the CI run of commit 9fdb423, it finds:
 
 | Parameter | tt |
 |---|---|
-| gm1, Cgs1, M1's drain transconductance | 1.43 mS, 9.6 fF, 1.62 mS |
+| gm1, Cgs1, M1's drain transconductance | 1.43 mS, 9.5 fF, 1.62 mS |
 | gm2 below and above its lag pole (2.7 GHz) | 3.9 and 6.0 mS |
 | input node capacitance | 55 fF |
 | loop gain A(0), x and y poles | 9.1, 2.8 and 8.3 GHz |
-| gm5, Cgs5, CL (effective fit) | 0.88 mS, 11.2 fF, 89 fF |
-| gate resistance, codes 0 to 7 | 4.89, 5.21, 5.60, 5.87, 6.45, 6.73, 7.08, 7.33 kΩ |
+| gm5, Cgs5, CL (effective fit) | 0.88 mS, 18.4 fF, 90 fF |
+| gate resistance, codes 0 to 7 | 3.53, 3.72, 3.94, 4.09, 4.43, 4.58, 4.77, 4.90 kΩ |
 | buffer gain and pole | 0.884, 6.5 GHz |
 | output level | 0.655 V |
-| noise, white part and corner of the f² part | 17.5 pA/√Hz, 4.0 GHz |
+| noise, white part and corner of the f² part | 17.3 pA/√Hz, 4.3 GHz |
 
-Its bandwidth lies within 6.1 % of the transistors' at every code and corner. Its
+Its bandwidth lies within 6.4 % of the transistors' at every code and corner. Its
 production trim reads its steps through the same tester, with as many averages and its own
 noise, and keeps the transistors' code at every corner.
 

@@ -109,15 +109,28 @@ core, same tree, with xpf at 3.6 um.
 | ss_cold_high_supply | not run | 3.61 | 3 | 2.48 | 0.56 |
 | ff_cold_low_supply_high_rc | not run | 3.47 | 3 | 2.20 | 0.35 |
 
-At ff_cold the path reading nearest the path target lies 0.75 point from it, and the highest
-target that the peaking budget allows with the tester's noise is 9.41 %.
+At ff_cold, with the 4096 averages and the 7.87 % path target of those runs, the path
+reading nearest the path target lies 0.75 point from it, and the highest target that the
+peaking budget allows with the tester's noise is 9.41 %.
 
-The lean trim under mismatch at ss_cold_low_rc (`trim_lean`, 30 samples) kept codes 2 to 4,
-with a mean and 3 sigma range of 1.30 to 4.63 (sigma 0.56 code). The same range of peaking
-is 0.32 to 0.97 dB, and bandwidth's lower end is 2.24 GHz. At tt the ac, noise, dc and power
-benches give 59.0 dBOhm, 0.625 uA at code 7, 0.655 V at out, 0.608 V across M2 (x - in) and
-4.13 mW (7.44 mW in test mode).
+The lean trim under mismatch at ss_cold_low_rc (`trim_lean`, 30 samples, then with 4096
+averages and a path target of 7.87 %) kept codes 2 to 4, with a mean and 3 sigma range of
+1.30 to 4.63 (sigma 0.56 code). At tt the ac, noise, dc and power benches give 59.0 dBOhm,
+0.625 uA at code 7, 0.655 V at out, 0.608 V across M2 (x - in) and 4.13 mW (7.44 mW in test
+mode).
 
-The nominal crossing now sits at 3.5 to 3.7 everywhere, so the mean kept code at ss is about
-3 and the low end of the 3 sigma range has 0.8 code to spare. A slightly wider xpf would
-centre the range. The lean trim was not run at ff_hot_high_rc, ss_hot or ff_cold.
+## In CI
+
+signoff/habfcg_passives.toml runs the lean trim with 30 samples at both pairings, with the
+trim at test conditions and the after-trim figures at the corner's own supply and
+temperature. In the CI run of commit 9fdb423 (1024 averages, path target 8.01 %) the kept
+code's mean and 3 sigma stay within 1.15 to 4.99, peaking within 0.11 to 0.96 dB and
+bandwidth at or above 2.11 GHz. At the locked corners the same bench gives 0.89 to 4.78 at
+ss_hot and 1.08 to 4.72 at ff_cold.
+
+The nominal crossing sits at 3.5 to 3.7 everywhere, so the mean kept code is about 3 and
+the low end of the 3 sigma range has the least room (0.39 code at ss_hot). A wider xpf
+would centre the range, but it would also push the nominal crossing towards code 4, where
+the nearest code reads close to the target and the model's trim, which reads the overshoot
+about 0.7 point low at ff_cold (see the note on the model's return wire), would keep a
+different code from the transistors. We left xpf at 3.6 um.

@@ -63,8 +63,8 @@ The trim pins and ten are CMOS levels (0 V or vdd), driven through 1 kΩ in ever
 The photodiode must return to vpd and to nothing else. Returned to vdd, it couples the
 supply straight into in through its own capacitance, and the step and the supply gain both
 suffer. We ran the supply and trim benches at tt with the photodiode's return moved from
-vpd to vdd, both on the working tree of 2026-12-22, and compared them with the same benches
-as wired:
+vpd to vdd, both on the working tree of 2026-12-22 while the string's fixed part was still
+poly, and compared them with the same benches as wired:
 
 | Figure at tt | Returned to vpd | Returned to vdd |
 |---|---|---|

@@ -36,6 +36,7 @@ BLOCKS = {
     "res_high_po_2p85_l11p36": "replica",
     "res_high_po_2p85_l8p26": "replica",
     "res_high_po_2p85": "trim",
+    "pfet_01v8_w3p6": "fixed",
     "pfet_01v8_w": "switches",
     "cap_mim_m3_1_w22": "Cy",
     "cap_mim_m3_1_w32": "filter",

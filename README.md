@@ -81,7 +81,7 @@ results table. Production trim keeps code 3 at every corner, through the test pa
 out. At tt the DC levels are in = 0.33 V, x − in = 0.61 V and o − in = 0.67 V. The start-up
 row reads higher than in earlier runs because its bench used to misread the time (see the
 note on the start-up bench's comparison). The plots below come from `make plots` on commit
-PLOTCOMMIT (doc/plots.py draws the first four from the tt runs of the trim and function
+a2a9305 (doc/plots.py draws the first four from the tt runs of the trim and function
 benches and from the noise budget's runs, and layout/plot.py draws the layout).
 
 ![Transimpedance at every code, tt](doc/transimpedance_tt.png)

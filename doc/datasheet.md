@@ -355,7 +355,7 @@ noise, and keeps the transistors' code at every corner.
 
 ## Curves
 
-All curves are at tt unless marked, from `make plots` on commit 43429dc.
+All curves are at tt unless marked, from `make plots` on commit a2a9305.
 
 ![Transimpedance at every code](transimpedance_tt.png)
 

@@ -175,8 +175,8 @@ benches step only as far as the trim rule asks. The earlier CI run of commit 434
 
 `bash .ci/run` installs what the checks use and runs `make check`.
 
-`make sim` is the first command to try. On a fresh clone of commit a626737 with an empty
-HOME it drew the core and ran the function bench in 46 s, keeping code 3 with a 97.3 % eye.
+`make sim` is the first command to try. On a fresh clone of commit ce9b90f with an empty
+HOME it drew the core and ran the function bench in 50 s, keeping code 3 with a 97.4 % eye.
 `make check` needs pytest and `make plots` matplotlib. `.ci/run` puts the first in a virtual
 environment under build/venv, and `build/venv/bin/pip install matplotlib` adds the second
 there (run it as `make plots PYTHON=build/venv/bin/python`).

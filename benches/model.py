@@ -142,7 +142,11 @@ def parameters(folder, label, log, kept):
     impedance = blocks["stage_o"]
     gm1_drain = fit.drain_transconductance(frequency, blocks["open_o"] / blocks["open_in"] / impedance,
                                            blocks["forward_o"] / blocks["forward_yc"] / impedance, loop_gain)
-    buffer_gain, buffer_pole = fit.one_pole(frequency, blocks["stage_out"] / blocks["stage_o"])
+    _, coupling = fit.high_pass(frequency, -blocks["forward_o"] / blocks["forward_yc"] / impedance)
+    buffer = blocks["stage_out"] / blocks["stage_o"]
+    _, buffer_coupling = fit.high_pass(frequency, buffer)
+    buffer_gain, buffer_pole, buffer_zero = fit.pole_zero(frequency,
+                                                          buffer / fit.high_pass_response(frequency, buffer_coupling))
 
     noise_frequency, density = spice.read_wrdata(folder / f"{label}_noise.txt")
     white, rising = fit.noise_shape(noise_frequency, 1e-6 * density)
@@ -157,9 +161,10 @@ def parameters(folder, label, log, kept):
         "r_return_inner": inner * resistance_scale, "c_return_inner": inner_capacitor * capacitance_scale,
         "gm1": gm1, "cgs1": cgs1, "c_in": capacitance - cgs1,
         "gm2_low": low - gm1, "gm2_high": high - gm1, "tau_m2": lag,
-        "loop_gain": loop_gain, "loop_tau1": tau1, "loop_tau2": tau2,
+        "loop_gain": loop_gain, "loop_tau1": tau1, "loop_tau2": tau2, "coupling_hz": coupling,
         "gm1_drain": gm1_drain, "gm5": gm5, "cgs5": cgs5, "c_load": load,
-        "buffer_gain": buffer_gain, "buffer_pole_hz": buffer_pole,
+        "buffer_gain": buffer_gain, "buffer_pole_hz": buffer_pole, "buffer_zero_hz": buffer_zero,
+        "buffer_coupling_hz": buffer_coupling,
         "out_level": spice.printed(log, [f"level_{label}"])[f"level_{label}"],
         "noise_white": white, "noise_rising": rising,
     }
@@ -201,6 +206,15 @@ def run_model(binary, folder, values, step, settings, minutes=5):
         raise spice.SimulationError(f"vvp {settings['mode']}: exit code {done.returncode}; {text.strip()[-300:]}")
 
 
+def without_couplings(values):
+    """The parameters with both AC couplings left out, for the impulse runs.
+
+    Their tails of a microsecond outlast any impulse record, while at the 10 MHz reference
+    they move the response by less than 0.01 dB.
+    """
+    return {**values, "coupling_hz": 0.0, "buffer_coupling_hz": 0.0}
+
+
 def impulse_response(path, frequency):
     return fit.frequency_response(*spice.read_wrdata(path), frequency)
 
@@ -234,7 +248,7 @@ def figures(folder, log, transistor_code):
         "stop": trim.STEP_STOP, "low": trim.STEP_LOW_UA * 1e-6, "high": trim.STEP_HIGH_UA * 1e-6})
     test_folder = model_folder / "test"
     test_folder.mkdir(exist_ok=True)
-    run_model(binary, test_folder, test, IMPULSE_STEP,
+    run_model(binary, test_folder, without_couplings(test), IMPULSE_STEP,
               {"mode": "impulse", "duration": IMPULSE_LENGTH, "code": trim.NOISE_CODE})
     impedance = np.abs(impulse_response(test_folder / f"impulse_code{trim.NOISE_CODE}.txt", frequency))
     density = impedance * np.sqrt(test["noise_white"] + test["noise_rising"] * frequency ** 2)
@@ -243,7 +257,8 @@ def figures(folder, log, transistor_code):
     model_code, model_ok = trim.pick(overshoots, trim.TARGET)
 
     # noiseless responses at the corner
-    run_model(binary, model_folder, corner, IMPULSE_STEP, {"mode": "impulse", "duration": IMPULSE_LENGTH})
+    run_model(binary, model_folder, without_couplings(corner), IMPULSE_STEP,
+              {"mode": "impulse", "duration": IMPULSE_LENGTH})
     responses = {code: np.abs(impulse_response(model_folder / f"impulse_code{code}.txt", frequency))
                  for code in trim.CODES}
     model_figures = {code: measure.response(frequency, responses[code], REFERENCE_HZ) for code in trim.CODES}
@@ -298,6 +313,9 @@ def figures(folder, log, transistor_code):
     print(f"stage_fit_error_pct = {100 * stage_error:.3g}")
     print(f"buffer_gain = {corner['buffer_gain']:.4g}")
     print(f"buffer_pole_ghz = {corner['buffer_pole_hz'] / 1e9:.4g}")
+    print(f"buffer_zero_ghz = {corner['buffer_zero_hz'] / 1e9:.4g}")
+    print(f"buffer_coupling_khz = {corner['buffer_coupling_hz'] / 1e3:.4g}")
+    print(f"m1_coupling_khz = {corner['coupling_hz'] / 1e3:.4g}")
     print(f"out_level_v = {corner['out_level']:.4g}")
     print(f"noise_white_pa = {1e12 * corner['noise_white'] ** 0.5:.4g}")
     if corner["noise_rising"] > 0:

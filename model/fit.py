@@ -122,6 +122,36 @@ def one_pole(frequency, values, low=20e6, high=10e9):
     return gain, 1 / (2 * math.pi * tau)
 
 
+def pole_zero(frequency, values, low=20e6, high=20e9):
+    """(gain, pole, zero in hertz) of gain (1 + s / (2 pi zero)) / (1 + s / (2 pi pole))."""
+    frequency, values = band(frequency, values, low, high, "pole-zero fit")
+    numerator, denominator = rational(frequency, values, 1, 1)
+    gain, lead = numerator
+    tau = denominator[1]
+    if not (gain > 0 and lead > 0 and tau > 0):
+        raise FitError(f"pole-zero fit: gain {gain:.3g} and time constants {lead:.3g}, {tau:.3g} must be positive")
+    return gain, 1 / (2 * math.pi * tau), gain / (2 * math.pi * lead)
+
+
+def high_pass(frequency, values, low=1e6, high=10e6):
+    """(gain, corner in hertz) of gain s tau / (1 + s tau), an AC coupling seen at the low end of a sweep.
+
+    The numerator's constant, a small DC path past the coupling, is fitted and left out.
+    """
+    frequency, values = band(frequency, values, low, high, "high-pass fit")
+    numerator, denominator = rational(frequency, values, 1, 1, scale=low)
+    tau = denominator[1]
+    gain = numerator[1] / tau if tau > 0 else 0.0
+    if not (tau > 0 and gain > 0):
+        raise FitError(f"high-pass fit: gain {gain:.3g} and time constant {tau:.3g} must be positive")
+    return gain, 1 / (2 * math.pi * tau)
+
+
+def high_pass_response(frequency, corner):
+    s = 2j * math.pi * np.asarray(frequency)
+    return s / (s + 2 * math.pi * corner)
+
+
 def noise_shape(frequency, density, low=10e6, high=20e9):
     """(white, rising) of a density^2 = white + rising f^2 fitted to an input-referred density.
 

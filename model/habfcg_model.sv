@@ -1,7 +1,8 @@
 // Real-number model of habfcg, advanced by one fixed time step per call. The photodiode, its
 // return filter, the bond wire and the FCG core's input form one small linear network, integrated with the trapezoidal
 // rule. M1's drain current then drives M5's stage and the buffer, each a bilinear section of
-// its own transfer function. Seeded input-referred noise is added to the photocurrent.
+// its own transfer function, and the buffer's input coupling follows as a first-order section.
+// Seeded input-referred noise is added to the photocurrent.
 
 // One section N(s)/D(s) of up to second order, discretised by the bilinear transform
 module bilinear_section;
@@ -38,7 +39,7 @@ module bilinear_section;
 endmodule
 
 module habfcg_model;
-  localparam int STATES = 8;
+  localparam int STATES = 9;
   localparam real PI = 3.14159265358979;
 
   // bench photodiode, bond wire and pad
@@ -61,12 +62,14 @@ module habfcg_model;
   real gm1, cgs1, c_in;
   real gm2_low, gm2_high, tau_m2;
   real loop_gain, loop_tau1, loop_tau2;
+  // yc reaches M1's gate through a 1 pF and 400 k coupling, a high-pass at coupling_hz
+  real coupling_hz;
 
   // M1's drain current into o, M5's stage and the buffer
   real gm1_drain;
   real gm5, cgs5, c_load;
   real r_gate [0:7];
-  real buffer_gain, buffer_pole_hz;
+  real buffer_gain, buffer_pole_hz, buffer_zero_hz, buffer_coupling_hz;
   real out_level;
 
   // input-referred noise density squared: white + rising f^2 (A^2/Hz)
@@ -78,7 +81,8 @@ module habfcg_model;
   int code;
 
   // network capacitance x' + conductance x = source u, with the states v_diode, i_bond,
-  // v_in, m2_lag, loop_w, loop_w_rate, v_return and v_filter (rows in units of their own equation)
+  // v_in, m2_lag, loop_w, loop_w_rate, v_return, v_filter and coupling_lag (rows in units of their
+  // own equation)
   real capacitance [0:STATES-1][0:STATES-1];
   real conductance [0:STATES-1][0:STATES-1];
   real source [0:STATES-1];
@@ -91,10 +95,11 @@ module habfcg_model;
   real noise_last;
   real white_scale, rising_scale;
 
-  real drain_current, v_o, v_out, out;
+  real drain_current, v_o, v_follower, v_out, out;
 
   bilinear_section output_stage();
   bilinear_section buffer_stage();
+  bilinear_section coupling_stage();
 
   // parameters from plusargs
   task automatic load_parameters();
@@ -108,6 +113,9 @@ module habfcg_model;
           && $value$plusargs("gm1_drain=%f", gm1_drain) && $value$plusargs("gm5=%f", gm5)
           && $value$plusargs("cgs5=%f", cgs5) && $value$plusargs("c_load=%f", c_load)
           && $value$plusargs("buffer_gain=%f", buffer_gain) && $value$plusargs("buffer_pole_hz=%f", buffer_pole_hz)
+          && $value$plusargs("buffer_zero_hz=%f", buffer_zero_hz)
+          && $value$plusargs("buffer_coupling_hz=%f", buffer_coupling_hz)
+          && $value$plusargs("coupling_hz=%f", coupling_hz)
           && $value$plusargs("out_level=%f", out_level) && $value$plusargs("noise_white=%f", noise_white)
           && $value$plusargs("noise_rising=%f", noise_rising) && $value$plusargs("seed=%d", seed)
           && $value$plusargs("step=%f", step) && $value$plusargs("r_return_outer=%f", r_return_outer)
@@ -195,14 +203,16 @@ module habfcg_model;
     conductance[7][7] = 1.0 / r_return_inner + 1.0 / r_return_outer;
     conductance[7][6] = -1.0 / r_return_inner;
 
-    // input node: (C_pad + Cin) v_in' = i_bond - gm2(s) v_in - (gm1 + s Cgs1)(1 + A) v_in
+    // input node: (C_pad + Cin) v_in' = i_bond - gm2(s) v_in - (gm1 + s Cgs1)(v_in + loop_gain (w - coupling_lag))
     // with A v_in = loop_gain w, and gm2 rising from gm2_low to gm2_high above M2's lag pole
     capacitance[2][2] = C_PAD + c_in + cgs1;
     capacitance[2][4] = cgs1 * loop_gain;
+    capacitance[2][8] = -cgs1 * loop_gain;
     conductance[2][1] = -1.0;
     conductance[2][2] = gm2_high + gm1;
     conductance[2][3] = gm2_low - gm2_high;
     conductance[2][4] = gm1 * loop_gain;
+    conductance[2][8] = -gm1 * loop_gain;
 
     // M2's lag: tau_m2 m2_lag' = v_in - m2_lag
     capacitance[3][3] = tau_m2;
@@ -216,6 +226,11 @@ module habfcg_model;
     conductance[5][5] = loop_tau1;
     conductance[5][4] = 1.0;
     conductance[5][2] = -1.0;
+
+    // M1's gate coupling: coupling_lag' = 2 pi f_coupling (w - coupling_lag); a corner of 0 leaves it out
+    capacitance[8][8] = 1.0;
+    conductance[8][8] = 2.0 * PI * coupling_hz;
+    conductance[8][4] = -2.0 * PI * coupling_hz;
 
     // trapezoidal rule: (2C/h + G) x[n+1] = (2C/h - G) x[n] + B (u[n] + u[n+1])
     for (row = 0; row < STATES; row++)
@@ -239,8 +254,10 @@ module habfcg_model;
     output_stage.set_polynomials(1.0, resistance * cgs5, 0.0,
                                  gm5, cgs5 + c_load, resistance * cgs5 * c_load, step);
 
-    // buffer: gain / (1 + s / (2 pi f_buffer))
-    buffer_stage.set_polynomials(buffer_gain, 0.0, 0.0, 1.0, 1.0 / (2.0 * PI * buffer_pole_hz), 0.0, step);
+    // buffer: gain (1 + s / (2 pi f_zero)) / (1 + s / (2 pi f_pole)), then s / (s + 2 pi f_coupling)
+    buffer_stage.set_polynomials(buffer_gain, buffer_gain / (2.0 * PI * buffer_zero_hz), 0.0,
+                                 1.0, 1.0 / (2.0 * PI * buffer_pole_hz), 0.0, step);
+    coupling_stage.set_polynomials(0.0, 1.0, 0.0, 2.0 * PI * buffer_coupling_hz, 1.0, 0.0, step);
 
     // white sequence of density noise_white, and the difference of one of density noise_rising / (2 pi)^2
     white_scale = $sqrt(noise_white / (2.0 * step)) / 1.0e6;
@@ -257,6 +274,7 @@ module habfcg_model;
     noise_last = 0.0;
     output_stage.clear();
     buffer_stage.clear();
+    coupling_stage.clear();
     v_out = 0.0;
     out = out_level;
   endtask
@@ -280,21 +298,32 @@ module habfcg_model;
     last_input = input_now;
     // written out, since Icarus runs a loop here several times slower
     next[0] = update[0][0] * state[0] + update[0][1] * state[1] + update[0][2] * state[2] + update[0][3] * state[3]
-            + update[0][4] * state[4] + update[0][5] * state[5] + update[0][6] * state[6] + update[0][7] * state[7] + drive[0] * sum;
+            + update[0][4] * state[4] + update[0][5] * state[5] + update[0][6] * state[6] + update[0][7] * state[7]
+            + update[0][8] * state[8] + drive[0] * sum;
     next[1] = update[1][0] * state[0] + update[1][1] * state[1] + update[1][2] * state[2] + update[1][3] * state[3]
-            + update[1][4] * state[4] + update[1][5] * state[5] + update[1][6] * state[6] + update[1][7] * state[7] + drive[1] * sum;
+            + update[1][4] * state[4] + update[1][5] * state[5] + update[1][6] * state[6] + update[1][7] * state[7]
+            + update[1][8] * state[8] + drive[1] * sum;
     next[2] = update[2][0] * state[0] + update[2][1] * state[1] + update[2][2] * state[2] + update[2][3] * state[3]
-            + update[2][4] * state[4] + update[2][5] * state[5] + update[2][6] * state[6] + update[2][7] * state[7] + drive[2] * sum;
+            + update[2][4] * state[4] + update[2][5] * state[5] + update[2][6] * state[6] + update[2][7] * state[7]
+            + update[2][8] * state[8] + drive[2] * sum;
     next[3] = update[3][0] * state[0] + update[3][1] * state[1] + update[3][2] * state[2] + update[3][3] * state[3]
-            + update[3][4] * state[4] + update[3][5] * state[5] + update[3][6] * state[6] + update[3][7] * state[7] + drive[3] * sum;
+            + update[3][4] * state[4] + update[3][5] * state[5] + update[3][6] * state[6] + update[3][7] * state[7]
+            + update[3][8] * state[8] + drive[3] * sum;
     next[4] = update[4][0] * state[0] + update[4][1] * state[1] + update[4][2] * state[2] + update[4][3] * state[3]
-            + update[4][4] * state[4] + update[4][5] * state[5] + update[4][6] * state[6] + update[4][7] * state[7] + drive[4] * sum;
+            + update[4][4] * state[4] + update[4][5] * state[5] + update[4][6] * state[6] + update[4][7] * state[7]
+            + update[4][8] * state[8] + drive[4] * sum;
     next[5] = update[5][0] * state[0] + update[5][1] * state[1] + update[5][2] * state[2] + update[5][3] * state[3]
-            + update[5][4] * state[4] + update[5][5] * state[5] + update[5][6] * state[6] + update[5][7] * state[7] + drive[5] * sum;
+            + update[5][4] * state[4] + update[5][5] * state[5] + update[5][6] * state[6] + update[5][7] * state[7]
+            + update[5][8] * state[8] + drive[5] * sum;
     next[6] = update[6][0] * state[0] + update[6][1] * state[1] + update[6][2] * state[2] + update[6][3] * state[3]
-            + update[6][4] * state[4] + update[6][5] * state[5] + update[6][6] * state[6] + update[6][7] * state[7] + drive[6] * sum;
+            + update[6][4] * state[4] + update[6][5] * state[5] + update[6][6] * state[6] + update[6][7] * state[7]
+            + update[6][8] * state[8] + drive[6] * sum;
     next[7] = update[7][0] * state[0] + update[7][1] * state[1] + update[7][2] * state[2] + update[7][3] * state[3]
-            + update[7][4] * state[4] + update[7][5] * state[5] + update[7][6] * state[6] + update[7][7] * state[7] + drive[7] * sum;
+            + update[7][4] * state[4] + update[7][5] * state[5] + update[7][6] * state[6] + update[7][7] * state[7]
+            + update[7][8] * state[8] + drive[7] * sum;
+    next[8] = update[8][0] * state[0] + update[8][1] * state[1] + update[8][2] * state[2] + update[8][3] * state[3]
+            + update[8][4] * state[4] + update[8][5] * state[5] + update[8][6] * state[6] + update[8][7] * state[7]
+            + update[8][8] * state[8] + drive[8] * sum;
     state[0] = next[0];
     state[1] = next[1];
     state[2] = next[2];
@@ -303,11 +332,16 @@ module habfcg_model;
     state[5] = next[5];
     state[6] = next[6];
     state[7] = next[7];
+    state[8] = next[8];
 
     // M1's drain current falls as in rises, so o rises
-    drain_current = gm1_drain * (state[2] + loop_gain * state[4]);
+    drain_current = gm1_drain * (state[2] + loop_gain * (state[4] - state[8]));
     output_stage.run(drain_current, v_o);
-    buffer_stage.run(v_o, v_out);
+    buffer_stage.run(v_o, v_follower);
+    if (buffer_coupling_hz > 0.0)
+      coupling_stage.run(v_follower, v_out);
+    else
+      v_out = v_follower;
     out = out_level + v_out;
   endtask
 endmodule

@@ -113,6 +113,9 @@ module habfcg_model_tb;
       dut.r_gate[index] = 4.9e3 + 0.47e3 * index;
     dut.buffer_gain = 0.89;
     dut.buffer_pole_hz = 7e9;
+    dut.buffer_zero_hz = 60e9;
+    dut.buffer_coupling_hz = 0.0;
+    dut.coupling_hz = 0.0;
     dut.out_level = 0.656;
     dut.noise_white = 2.7e-22;
     dut.noise_rising = 1.9e-41;
@@ -147,6 +150,33 @@ module habfcg_model_tb;
     end
     if ($isunknown(checked) || !checked)
       $fatal(1, "FAIL: the model check did not run");
+
+    // M1's gate coupling: long after a step the loop no longer drives M1's gate
+    // The couplings settle over microseconds, so these checks step by 1 ns. Only the settled
+    // level is checked, which the coarse step leaves exact.
+    dut.step = 1e-9;
+    dut.noise_on = 0;
+    dut.coupling_hz = 0.4e6;
+    dut.configure(0);
+    repeat (40000)
+      dut.advance(20e-6);
+    reference = dut.buffer_gain * dut.gm1_drain / (dut.gm2_low + dut.gm1) / dut.gm5
+                / (1.0 + dut.G_SHUNT * (dut.R_CONTACT + dut.R_BOND + dut.R_RETURN + dut.r_return_outer
+                                        + dut.r_return_inner + 1.0 / (dut.gm2_low + dut.gm1)));
+    expect_near("out after M1's coupling settles (mV)", 1e3 * (dut.out - dut.out_level), 1e3 * 20e-6 * reference,
+                0.005 * 1e3 * 20e-6 * reference);
+
+    // buffer's coupling: out returns to its level
+    dut.coupling_hz = 0.0;
+    dut.buffer_coupling_hz = 0.2e6;
+    dut.configure(0);
+    repeat (10)
+      dut.advance(20e-6);
+    middle = dut.out - dut.out_level;
+    repeat (40000)
+      dut.advance(20e-6);
+    expect_near("out after the buffer's coupling settles (mV)", 1e3 * (dut.out - dut.out_level), 0.0,
+                0.002 * 1e3 * middle);
 
     if (failures != 0)
       $fatal(1, "FAIL: %0d checks failed", failures);

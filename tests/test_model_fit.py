@@ -67,6 +67,33 @@ def test_one_pole_gives_gain_and_pole():
     assert pole == pytest.approx(7e9, rel=1e-3)
 
 
+def test_pole_zero_gives_gain_pole_and_zero():
+    values = 0.86 * (1 + S / (2 * math.pi * 56e9)) / (1 + S / (2 * math.pi * 6.7e9))
+    gain, pole, zero = fit.pole_zero(FREQUENCY, values)
+    assert gain == pytest.approx(0.86, rel=1e-3)
+    assert pole == pytest.approx(6.7e9, rel=1e-3)
+    assert zero == pytest.approx(56e9, rel=1e-3)
+
+
+def test_pole_zero_of_a_right_half_plane_zero_fails():
+    with pytest.raises(FitError):
+        fit.pole_zero(FREQUENCY, 0.86 * (1 - S / (2 * math.pi * 56e9)) / (1 + S / (2 * math.pi * 6.7e9)))
+
+
+def test_high_pass_gives_the_coupling_under_a_fast_pole():
+    tau = 1 / (2 * math.pi * 0.22e6)
+    values = 0.86 * S * tau / (1 + S * tau) / (1 + S / (2 * math.pi * 6.7e9))
+    gain, corner = fit.high_pass(FREQUENCY, values)
+    assert gain == pytest.approx(0.86, rel=1e-3)
+    assert corner == pytest.approx(0.22e6, rel=1e-2)
+    assert np.abs(values / fit.high_pass_response(FREQUENCY, corner))[0] == pytest.approx(0.86, rel=1e-2)
+
+
+def test_high_pass_of_a_flat_response_fails():
+    with pytest.raises(FitError):
+        fit.high_pass(FREQUENCY, np.full(FREQUENCY.shape, 0.86, dtype=complex))
+
+
 def test_drain_transconductance_adds_the_loop():
     open_gain = np.full(FREQUENCY.shape, 1.9e-3, dtype=complex)
     forward_gain = np.full(FREQUENCY.shape, -1.6e-3, dtype=complex)

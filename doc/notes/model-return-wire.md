@@ -19,3 +19,7 @@ tt it reads 8.83 % against 9.20 %. We have not traced where the rest of the gap 
 The gate string, which the model takes as a single resistor while the drawn string carries
 its switches' and the fixed PMOS's capacitance, is the first place to look if the model's
 code drifts from the transistors' again.
+
+Most of the rest came from the two AC couplings that the model then lacked, M1's gate
+coupling and the buffer's input coupling. The note on the model reading the step overshoot
+low gives the fix and what remains.

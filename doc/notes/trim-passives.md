@@ -131,6 +131,6 @@ ss_hot and 1.08 to 4.72 at ff_cold.
 The nominal crossing sits at 3.5 to 3.7 everywhere, so the mean kept code is about 3 and
 the low end of the 3 sigma range has the least room (0.39 code at ss_hot). A wider xpf
 would centre the range, but it would also push the nominal crossing towards code 4, where
-the nearest code reads close to the target and the model's trim, which reads the overshoot
-about 0.7 point low at ff_cold (see the note on the model's return wire), would keep a
-different code from the transistors. We left xpf at 3.6 um.
+the nearest code reads close to the path's target. At ss_cold_low_rc code 4 already reads
+only 0.29 point above it (make crossings on commit 3e99e47), so the code through the path
+and the code at out would start to disagree there. We left xpf at 3.6 um.

@@ -340,10 +340,13 @@ test_entry_wait).
 
 model/habfcg_model.sv is a real-number SystemVerilog model (Icarus Verilog) of the front end
 with its bench photodiode, both bond wires and vpd's return filter. It integrates the
-photodiode, bond wires and input node with Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries
-the x and y poles, then M5's stage with the corrected impedance
-(1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and its gate resistance per code, the buffer
-pole and the output level. Input-referred noise comes from seeded random numbers shaped like
+photodiode, bond wires and input node with Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)),
+where A(s) carries the x and y poles and M1's gate coupling, then M5's stage with the
+corrected impedance (1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and its gate resistance
+per code, the buffer as a pole and a zero with its input coupling, and the output level.
+The two couplings matter to the trim, because the tester reads the overshoot against the
+last nanosecond of a 5 ns record, over which each lets out sag by about half a percent (see
+the note on the model's step overshoot). Input-referred noise comes from seeded random numbers shaped like
 the transistors' .noise density (white plus a part rising with f²) over the model's whole
 bandwidth. The model bench (benches/model.py) runs block benches on the transistors at the
 corner, with the loop opened at y and yc, fits the parameters (model/fit.py), runs the model

@@ -330,9 +330,10 @@ share includes the string's and vpd's filters.
 
 model/habfcg_model.sv is a real-number SystemVerilog model for integrators. It integrates
 the photodiode, both bond wires, vpd's return filter and input node with
-Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries the x and y poles,
-then M5's stage with the impedance (1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and the gate
-resistance R of each code, then the buffer pole and the output level. Input-referred noise
+Yin(s) = gm2(s) + s·Cin + (gm1 + s·Cgs1)(1 + A(s)), where A(s) carries the x and y poles
+and M1's gate coupling, then M5's stage with the impedance
+(1 + sRCgs5)/(gm5 + s(Cgs5 + CL) + s²RCgs5CL) and the gate resistance R of each code, then
+the buffer as a pole and a zero followed by its input coupling, and the output level. Input-referred noise
 is added to the photocurrent from seeded random numbers shaped like the transistors' .noise
 density. The model bench takes every parameter from block benches on the transistors at the
 same corner. At tt, in the CI run of commit 9fdb423, it finds:

@@ -16,7 +16,7 @@ from . import measure, spice
 # part (xpf, a PMOS held on) then sets where the codes fall, and its width puts the
 # crossing near code 3.5 at every corner and at the crossings of process and passives, so
 # that the nearest codes read well clear of the target. Trim bench on the extracted core
-# with xpf 3.6 um wide, CI run of commit 9fdb423.
+# with xpf 3.6 um wide, CI run of commit fd85515.
 TARGET = 0.081
 PATH_TARGET = 0.0801
 

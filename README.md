@@ -45,7 +45,7 @@ the filter costs no headroom.
 
 ## Results
 
-Every figure below was made by `bash .ci/run` on a clean clone of commit 9fdb423
+Every figure below was made by `bash .ci/run` on a clean clone of commit fd85515
 (2026-12-22) with an empty HOME. `signoff run signoff/tia_core.toml` ended in SIGNOFF PASS,
 `signoff run signoff/habfcg.toml` in SIGNOFF OPEN with 35 of 36 rows met and both faults
 caught, and `signoff run signoff/habfcg_passives.toml` in SIGNOFF PASS. The one open row is
@@ -72,8 +72,8 @@ figure. Rows marked stretch gate nothing.
 | eye opening, whole circuit from power-up | ≥ 85 % | 97.4 % | 96.3 % (ff_cold) | whole circuit |
 | phase margin of the FCG loop, every code | ≥ 45° | 81.9° | 81.9° (tt) | extracted core |
 | start-up, 10 ns and 100 µs ramps | ≤ 5 µs | 0.73 µs | 0.98 µs (ss_hot, 10 ns) | schematic bias |
-| model bandwidth against the transistors, every code | ≤ 10 % | 4.9 % | 6.4 % (ss_hot) | model |
-| model eye opening (stretch) | ≥ 60 % | 72.9 % | 67.4 % (ff_hot) | model |
+| model bandwidth against the transistors, every code | ≤ 10 % | 2.9 % | 4.9 % (ff_cold) | model |
+| model eye opening (stretch) | ≥ 60 % | 72.3 % | 67.1 % (ff_hot) | model |
 | gain from vdd to out, 100 kHz to 1.2 GHz, every code (project row, open) | ≤ −12 dB | −7.98 dB | −7.21 dB (ss_cold) | extracted core |
 
 The project's own rows, the mismatch runs and the test path's rows are in the datasheet's
@@ -98,7 +98,7 @@ The supply bench (benches/supply.spice) puts AC on vdd with the photocurrent hel
 and sweeps from 10 kHz. At every code it prints the largest gain from vdd to out between
 100 kHz and 1.2 GHz, the largest gain in four bands and the supply ripple that the noise row
 allows in each band. The project row asks for −12 dB or less at every corner, and it is not
-met. In the CI run of commit 9fdb423 the worst point lies between 100 and 190 kHz at every
+met. In the CI run of commit fd85515 the worst point lies between 100 and 190 kHz at every
 corner, at −7.21 dB (ss_cold) to −8.57 dB (ff_hot). From 1 MHz up the gain is −11.8 dB at
 tt and −10.4 dB at ff_hot. The datasheet gives every band and corner.
 
@@ -121,7 +121,7 @@ crossing sits near code 3.5 at every corner and at both pairings. signoff/habfcg
 runs the lean mismatch trim (30 samples, the noisy tester) at ss, −40 °C and 1.62 V with low
 R and C (ss_cold_low_rc) and at ff, 85 °C and 1.98 V with high R and C (ff_hot_high_rc),
 with the trim at test conditions and the after-trim figures at the corner's own supply and
-temperature. In the CI run of commit 9fdb423 the kept code stays within 1.15 to 4.99 at 3σ,
+temperature. In the CI run of commit fd85515 the kept code stays within 1.15 to 4.99 at 3σ,
 peaking at or under 0.96 dB and bandwidth at or over 2.11 GHz.
 
 ### Crossings
@@ -138,23 +138,23 @@ path equalled the code at out.
 
 ### CPU time
 
-The CI run of commit 9fdb423 took 50.6 CPU minutes (48.9 user and 1.7 system) and 7.9
+The CI run of commit fd85515 took 50.9 CPU minutes (49.2 user and 1.7 system) and 8.2
 minutes on 8 cores. Each ngspice run uses one thread, so the span of file times in its run
 folder gives its CPU time. Summed over that run:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dc | 155 | 7.9 |
-| trim_lean, locked corners | 60 | 7.3 |
-| ac | 155 | 6.2 |
+| dc | 155 | 8.4 |
+| trim_lean, locked corners | 60 | 6.9 |
+| ac | 155 | 6.0 |
 | trim_lean, process and passives | 60 | 5.8 |
-| model | 5, and 5 for its fault | 4.9 and 3.3 |
-| function | 5 | 4.2 |
-| noise | 150 | 1.8 |
-| trim_trials | 3 | 1.8 |
-| trim | 5 | 1.6 |
-| startup | 10, and 10 for its fault | 1.5 and 1.1 |
-| observation | 3 | 1.1 |
+| model | 5, and 5 for its fault | 4.4 and 4.1 |
+| function | 5 | 3.8 |
+| trim_trials | 3 | 2.0 |
+| noise | 150 | 1.9 |
+| trim | 5 | 1.8 |
+| observation | 3 | 1.3 |
+| startup | 10, and 10 for its fault | 1.3 and 1.2 |
 | the other seven benches | 27 | 1.3 |
 
 The step transients of production trim dominate the trim, lean trim, trials, observation,
@@ -217,7 +217,7 @@ script wires them with explicit paths. Matched groups sit in rows with their rep
 middle and dummies at the ends, M5 has its own deep n-well beside M1's drains, the trim units
 are drawn alike side by side, and the long filter and bias resistors are straight segments
 in series, and in runs on a track across each of the three device rows. The cell is
-115.9 × 105.4 µm (12,211 µm², layout of commit 9fdb423). signoff/tia_core.toml checks it with
+115.9 × 105.4 µm (12,211 µm², layout of commit fd85515). signoff/tia_core.toml checks it with
 both DRC decks, matches it against circuits/tia_core.spice, extracts its capacitance and
 holds one row on the core alone.
 
@@ -291,14 +291,14 @@ number of averages). The rule at out (TARGET, 8.1 %) is the reference that the p
 target (PATH_TARGET, 8.01 %) is taken from, and the model's trim uses it. The peak is read from a quartic fitted to the averaged record over
 80 ps either side of its highest point, which noise does not bias (prodtest/measure.py), and
 a record whose time span is not that of a step (times in nanoseconds read as seconds) is
-refused with its own error. In the trim bench of the CI run of commit 9fdb423 the circuit's
+refused with its own error. In the trim bench of the CI run of commit fd85515 the circuit's
 own noise at the tester is 0.21 to 0.22 mV rms, and after averaging the reading of a code
 has a standard deviation of 0.25 to 0.30 point, where a code moves the reading by about
 2 points.
 
 The path target is the path's reading, at tt with a 1.0 pF tester, of a part whose
 overshoot at out is exactly 8.1 % (path_target_pct of the trim bench, 7.96 to 8.01 % over
-the corners). In the CI run of commit 9fdb423 the kept code reads at most 6.91 % through
+the corners). In the CI run of commit fd85515 the kept code reads at most 6.91 % through
 the path and the next code at least 8.53 % at tt, ss_cold and ff_cold with testers of 0.7
 to 1.3 pF, so the code through the path equals the code at out with every tester. At tt
 code 3 reads 6.89 % at out and code 4 9.20 %.
@@ -307,7 +307,7 @@ Under mismatch the trimmed parts spread evenly over the one code step below the 
 part trimmed exactly to the target, so their mean plus 3σ is that peaking plus 0.37 of the
 step's peaking. With three standard deviations of the reading's noise on top, that must stay
 at or below 1.2 dB at every corner. The trim bench prints the sum (peaking_budget_db) and the
-highest target that keeps it (target_limit_noisy_pct). In the CI run of commit 9fdb423 the
+highest target that keeps it (target_limit_noisy_pct). In the CI run of commit fd85515 the
 sum is 0.78 dB at tt, 0.79 and 0.59 dB at ss_cold and ss_hot, and 1.13 and 0.75 dB at
 ff_cold and ff_hot, and the highest target is 8.5 % at ff_cold and 11.4 % or more
 elsewhere. The lean trim bench trims each of 30 mismatch samples at ss_hot and ff_cold, and
@@ -326,7 +326,7 @@ test_buffer carries out to the pad tout while ten is high. An nmos switch (8 µm
 to a 30 µm pfet follower with a 570 Ω load, which lifts the level by its gate-source voltage,
 and a 150 µm lvt follower with a 570 Ω sink drives the pad. Every current runs through a
 switch on ten, so in mission mode the path draws only leakage (5 nA at ff_hot), hangs 4.1
-to 4.8 fF on out and leaves out's level where it was (CI run of commit 9fdb423, as the rest
+to 4.8 fF on out and leaves out's level where it was (CI run of commit fd85515, as the rest
 of this paragraph). In test mode the IP draws 7.44 mW at
 tt, the path reads the step at about a quarter of its size at the tester's 50 Ω, and out's
 own overshoot moves by at most 0.15 point at test conditions.

@@ -102,7 +102,7 @@ its bond wires.
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 9fdb423. There
+Every figure below comes from `bash .ci/run` on a clean clone of commit fd85515. There
 `signoff run signoff/tia_core.toml` ended in SIGNOFF PASS, `signoff run
 signoff/habfcg.toml` in SIGNOFF OPEN (35 of 36 rows met, both faults caught, and the
 project's supply-rejection row missed, which stands in signoff/pending), and `signoff run
@@ -159,9 +159,9 @@ from their schematics, "schematic" that the figure rests on a block that has no 
 | change of out's overshoot when the path turns on | code 4, test conditions | 0.14 pt | 0.14 pt | 0.15 pt | ≤ 0.5 | extracted and schematic |
 | step at the tester over the step at out | code 4, 1.0 pF, test conditions | 0.246 | 0.261 | 0.269 | ≥ 0.2 | extracted and schematic |
 | first step after ten rises, against a settled part | 400 µs wait, 100 nF block | | 0.015 % | | ≤ 1 | extracted and schematic |
-| model bandwidth against the transistors | every code | 0.05 % | 4.4 % at code 3 | 6.4 % | ≤ 10 | model |
-| model eye opening | PRBS7, 20 µA, 1016 bits, noise | 67.4 % | 72.9 % | 78.9 % | ≥ 60 (stretch) | model |
-| model transimpedance at 10 MHz | every code | 56.7 dBΩ | 58.9 dBΩ | 60.5 dBΩ | ≥ 52 | model |
+| model bandwidth against the transistors | every code | 0.01 % | 2.3 % at code 3 | 4.9 % | ≤ 10 | model |
+| model eye opening | PRBS7, 20 µA, 1016 bits, noise | 67.1 % | 72.3 % | 78.5 % | ≥ 60 (stretch) | model |
+| model transimpedance at 10 MHz | every code | 56.8 dBΩ | 59.0 dBΩ | 60.6 dBΩ | ≥ 52 | model |
 | model's trim code − transistors' trim code | | 0 | 0 | 0 | 0 | model |
 
 Where a row says 3σ, Typ is left out, because the figure is the mean less or plus three
@@ -176,7 +176,7 @@ ss_hot, 0.89, is the closest of these figures to its limit.
 
 The supply bench puts AC on vdd with the photocurrent held at 10 µA DC and vpd bonded
 through its own 1 nH wire and 60 fF pad. The largest gain from vdd to out over the trim
-codes, by band, in the CI run of commit 9fdb423, is:
+codes, by band, in the CI run of commit fd85515, is:
 
 | Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -264,7 +264,7 @@ tester then drops ten and sets the kept code at the trim pins.
 
 The target through the path is the path's reading, at tt with a 1.0 pF tester, of a part
 whose overshoot at out is exactly 8.1 %. The figures here and in the table above come from
-the CI run of commit 9fdb423. At tt, ss_cold and ff_cold, with testers of 0.7 to 1.3 pF,
+the CI run of commit fd85515. At tt, ss_cold and ff_cold, with testers of 0.7 to 1.3 pF,
 the kept code reads at most 6.91 % through the path and the next code at least 8.53 %. The
 circuit's own noise at the tester is 0.21 to 0.22 mV rms, and after 1024 averages a code's
 reading has a standard deviation of 0.25 to 0.30 point. In 1000 seeded trials at each edge
@@ -283,7 +283,7 @@ most 0.12 point between a 0.7 pF and a 1.3 pF tester at the kept code.
 ## Gain budget
 
 The budget splits the transimpedance at 10 MHz, at code 3, on the extracted core (doc/budgets.md,
-written by `make budgets` from runs on commit a60a6c2, whose circuits are those of 9fdb423). The share is the part of the
+written by `make budgets` from runs on commit a60a6c2, whose circuits are those of fd85515). The share is the part of the
 photocurrent that M1 carries into o, and the impedance at o is set by M1 and M5 (about
 1/gm5).
 
@@ -336,7 +336,7 @@ and M1's gate coupling, then M5's stage with the impedance
 the buffer as a pole and a zero followed by its input coupling, and the output level. Input-referred noise
 is added to the photocurrent from seeded random numbers shaped like the transistors' .noise
 density. The model bench takes every parameter from block benches on the transistors at the
-same corner. At tt, in the CI run of commit 9fdb423, it finds:
+same corner. At tt, in the CI run of commit fd85515, it finds:
 
 | Parameter | tt |
 |---|---|
@@ -346,11 +346,12 @@ same corner. At tt, in the CI run of commit 9fdb423, it finds:
 | loop gain A(0), x and y poles | 9.1, 2.8 and 8.3 GHz |
 | gm5, Cgs5, CL (effective fit) | 0.88 mS, 18.4 fF, 90 fF |
 | gate resistance, codes 0 to 7 | 3.53, 3.72, 3.94, 4.09, 4.43, 4.58, 4.77, 4.90 kΩ |
-| buffer gain and pole | 0.884, 6.5 GHz |
+| buffer gain, pole and zero | 0.896, 5.7 GHz, 56 GHz |
+| buffer's input coupling, M1's gate coupling | 173 kHz, 335 kHz |
 | output level | 0.655 V |
 | noise, white part and corner of the f² part | 17.3 pA/√Hz, 4.3 GHz |
 
-Its bandwidth lies within 6.4 % of the transistors' at every code and corner. Its
+Its bandwidth lies within 4.9 % of the transistors' at every code and corner. Its
 production trim reads its steps through the same tester, with as many averages and its own
 noise, and keeps the transistors' code at every corner.
 

@@ -50,7 +50,7 @@ the core group of R2, R3 and M6 at -7.2 dB alone at ff_hot.
 
 `signoff sim signoff/habfcg.toml supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 --samples 0`, working tree of 2026-12-22 (trim array with its PMOS fixed part), tia_core
-extracted from build/gds/tia_core.gds. The CI run of commit 9fdb423 gives the same figures
+extracted from build/gds/tia_core.gds. The CI run of commit fd85515 gives the same figures
 within 0.01 dB. Largest gain from vdd to out between 100 kHz and 1.2 GHz, in dB:
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |

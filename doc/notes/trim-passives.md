@@ -123,7 +123,7 @@ mode).
 
 signoff/habfcg_passives.toml runs the lean trim with 30 samples at both pairings, with the
 trim at test conditions and the after-trim figures at the corner's own supply and
-temperature. In the CI run of commit 9fdb423 (1024 averages, path target 8.01 %) the kept
+temperature. In the CI run of commit fd85515 (1024 averages, path target 8.01 %) the kept
 code's mean and 3 sigma stay within 1.15 to 4.99, peaking within 0.11 to 0.96 dB and
 bandwidth at or above 2.11 GHz. At the locked corners the same bench gives 0.89 to 4.78 at
 ss_hot and 1.08 to 4.72 at ff_cold.

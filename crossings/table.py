@@ -16,8 +16,10 @@ def configuration(path):
     """Corners and rows of a configuration, with the files it includes."""
     data = tomllib.loads(path.read_text())
     corners, rows = [], []
-    if "include" in data:
-        corners, rows = configuration(ROOT / data["include"])
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows = configuration(ROOT / name)
+        corners, rows = corners + more_corners, rows + more_rows
     return corners + data.get("corner", []), rows + data.get("spec", [])
 
 

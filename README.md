@@ -379,7 +379,7 @@ like the trim pins.
 | prodtest/ | production trim and the measurements (overshoot, bandwidth, peaking, eye) |
 | model/ | the real-number model, its runs and testbench, and its parameter fit |
 | layout/ | the layout script of tia_core and its plot |
-| crossings/ | the crossing configuration and the script that writes its table |
+| crossings/ | the crossing configuration, the corners of the two pairings of process and passives (shared with signoff/habfcg_passives.toml) and the script that writes the crossing table |
 | signoff/ | the configurations, the copy of the locked limits and the open items |
 | tests/ | unit tests of the measurements, and faults/ with the planted faults |
 | doc/ | the datasheet, the design review table, the budgets and their script, design notes and plots |

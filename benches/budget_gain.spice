@@ -10,7 +10,7 @@ vdrive drive 0 dc 10 ac 1
 * test current into o, off for the photocurrent run
 iprobe 0 xdut.o dc 0 ac 0
 
-* code 3, the code that production trim keeps at tt and ss
+* code 3, which production trim keeps at every corner
 .param b2=0 b1=1 b0=1
 vtrim2 trimdrive2 0 {vdd*b2}
 rtrim2 trimdrive2 trim2 1k

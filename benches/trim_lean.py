@@ -60,7 +60,8 @@ def main():
     bandwidth, peaking = measure.response(*spice.read_wrdata(folder / "ac_kept.txt"), REFERENCE_HZ)
     for each, value in overshoots.items():
         print(f"overshoot_code{each}_pct = {100 * value:.4g}")
-    print(f"edge_ps = {1e12 * edge:.4g}")
+    # the drawn edge as testers quote it, 20 to 80 % of the ramp
+    print(f"rise_time_ps = {1e12 * trim.RAMP_SHARE_20_80 * edge:.4g}")
     print(f"trim_code = {code}")
     print(f"trim_ok = {int(ok)}")
     print(f"bw_ghz = {bandwidth / 1e9:.5g}")
